@@ -1,0 +1,30 @@
+* wakeup.sp   Wake from PD at +0.44 V, starting from the rails
+
+.include supplies.sp
+.include ../build/kudova.spice
+
+* input +0.44 V, through 500 ohm per side
+vinp inp_source 0 0.82
+rinp inp_source vinp 500
+vinn inn_source 0 0.38
+rinn inn_source vinn 500
+
+* clock at 32 MHz, first rising edge at 10 ns
+vclk clk_source 0 pulse(0 {vddd} 10n 0.2n 0.2n 15.425n 31.25n)
+
+* PD falls at 0.2 us
+vpd pd 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
+
+* CMFB and floating nodes start at the rails
+.ic v(xdut.xamp.ctrl)={vdd} v(xdut.xamp.rap)=0 v(xdut.xamp.ran)={vdd}
++ v(xdut.xamp.rbp)={vdd} v(xdut.xamp.rbn)=0
++ v(xdut.top1p)={vdd} v(xdut.top1n)=0 v(xdut.top2p)=0 v(xdut.top2n)={vdd}
++ v(xdut.outp)={vdd} v(xdut.outn)=0
+
+.tran 0.1n 2.6u 0 0.2n uic
+.control
+save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+run
+wrdata waves.txt v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end
