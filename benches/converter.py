@@ -26,9 +26,7 @@ def sources(inputs):
         points_n.append(f"{start + 1e-9:.5e} {0.6 - vin / 2:.6f}")
     return [
         f"vinp inp_source 0 pwl({' '.join(points_p)})",
-        "rinp inp_source vinp 500",
         f"vinn inn_source 0 pwl({' '.join(points_n)})",
-        "rinn inn_source vinn 500",
         *whole.control_sources(),
     ]
 

@@ -2,7 +2,6 @@
 # sine.py   Coherent sine record and power of the whole converter
 # =============================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -24,9 +23,7 @@ def sources(first):
     half = AMPLITUDE / 2
     return [
         f"vinp inp_source 0 sin(0.6 {half:.6f} {FREQUENCY:.6e} 0 0 {phase:.6f})",
-        "rinp inp_source vinp 500",
         f"vinn inn_source 0 sin(0.6 {-half:.6f} {FREQUENCY:.6e} 0 0 {phase:.6f})",
-        "rinn inn_source vinn 500",
         *whole.control_sources(),
     ]
 

@@ -6,14 +6,14 @@
 * clock held low, PD high, inputs at the common mode
 vclk clk_source 0 0
 vinp inp_source 0 0.6
-rinp inp_source vinp 500
 vinn inn_source 0 0.6
-rinn inn_source vinn 500
 vpd pd 0 {vddd}
 
 .tran 1n 3u 0 10n
 .control
 save i(vdda) i(vddd)
+* trtol back to the analog default, which XSPICE devices lower to 1
+set xtrtol=7
 run
 meas tran idda_a avg i(vdda) from=2u to=3u
 meas tran iddd_a avg i(vddd) from=2u to=3u

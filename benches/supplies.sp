@@ -12,6 +12,10 @@ rrefn refn_source vrefn 50
 vcm cm_source 0 0.60
 rcm cm_source vcm 50
 
+* input sources through 500 ohm, set by each bench
+rinp inp_source vinp 500
+rinn inn_source vinn 500
+
 * bias current from its own supply
 vbias_supply bias_supply 0 1.2
 ibias bias_supply ibias 10u

@@ -3,11 +3,9 @@
 .include supplies.sp
 .include ../build/kudova.spice
 
-* input +0.44 V, through 500 ohm per side
+* input +0.44 V
 vinp inp_source 0 0.82
-rinp inp_source vinp 500
 vinn inn_source 0 0.38
-rinn inn_source vinn 500
 
 * clock at 32 MHz, first rising edge at 10 ns
 vclk clk_source 0 pulse(0 {vddd} 10n 0.2n 0.2n 15.425n 31.25n)
@@ -24,6 +22,8 @@ vpd pd 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
 .tran 0.1n 2.6u 0 0.2n uic
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+* trtol back to the analog default, which XSPICE devices lower to 1
+set xtrtol=7
 run
 wrdata waves.txt v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -6,11 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kudova import measure  # noqa: E402
+from kudova import measure, post  # noqa: E402
 
 WAKE = 200e-9
 STOP = 2.6e-6
@@ -18,11 +16,8 @@ VIN = 0.44
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDDD"])
-    data = np.loadtxt(folder / "waves.txt", ndmin=2)
-    if data.shape[1] != 22:
-        raise measure.MeasureError(f"waves.txt has {data.shape[1]} columns, not 22")
+    data = post.read_columns(post.folder() / "waves.txt", 22)
     time, valid = data[:, 0], data[:, 1]
     codes = measure.read_codes(time, valid, [data[:, 2 * index + 3] for index in range(10)], vdd)
 
@@ -33,14 +28,10 @@ def main():
         print(f"code at {when * 1e6:.3f} us: {code} (ideal {settled})")
     wake = measure.wake_time(WAKE, codes, settled) if codes else None
     if wake is None:
-        print(f"no settled code within the run: the wake time is printed as the run length")
+        print("no settled code within the run: the wake time is printed as the run length")
         wake = STOP - WAKE
     print(f"wake_us = {wake * 1e6:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main)

@@ -73,18 +73,27 @@ CM phase margin then fell to 31-40 deg, which a shorter CMFB mirror and a
 1.4 Comparator and bootstrap
 ----------------------------
 
-**The comparator seemed to flip at -4.3 mV with no mismatch.** Early in a slow
-decision both StrongARM outputs dip together through the buffer threshold, and
-OUTP pulses high. The offset bench reads OUTP at the falling CLK edge, as the
-logic does.
+**The whole converter gave codes 4 LSB off at -0.45 and +0.45 V.** At the fifth
+first-stage comparison the input was +17 mV, kickback through the input pair
+pulled it to 3 mV within 0.5 ns of CLK, both StrongARM outputs dipped through
+the buffer threshold together, and the NAND latch settled on the wrong side. The
+error of 18.75 mV was beyond the redundancy. The comparator became a dynamic
+preamplifier, whose input pair discharges only its own 30 fF nodes, in front of
+a PMOS-input StrongARM latch. A side sets the output latch only when its own
+output is high and the other one low, so a common-mode dip is never a decision.
+The kickback during a decision fell to 0.06 mV at a 1 mV input on 1.2 pF.
+
+**The preamplifier lost its gain at 1.08 V common mode** before the latch fired,
+because its outputs fell to 0.1 V first. A 30 fF MIM load on each output and a
+narrower tail raised the peak gain from 7.7 to 11 there.
 
 **The bootstrap's bottom plate went 0.3 V below ground when sampling
 started**, forward-biasing junctions and putting 1.56 V across the stacked
 NMOS. A delayed-fall signal now holds the plate grounded until VG is up.
 
-**A ramp offset bench took 70 s of CPU a sample.** The offset is found by a
-binary search of 14 clock periods behind the same source impedance, 4 s a
-sample.
+**A ramp offset bench took 70 s of CPU a sample** with the first comparator.
+With the present one a ramp of 64 decisions takes about 14 s, and the offset
+bench uses it.
 
 1.5 DACs
 --------
@@ -96,3 +105,66 @@ units. With 32 units every step agrees with charge conservation.
 about 80 mV between 3r and 3n**, while the bottom plates float. The top-plate
 charge is kept, so the residue is unaffected, and HOLD at 3n restores the
 common mode.
+
+1.6 Run time
+------------
+
+**A sine segment of eight codes ran past the 20-minute limit.** Four segments
+of 4.9 us each, beside the converter bench, took over 20 minutes of wall time.
+The record is now eight segments of four codes, 2.9 us each.
+
+**XSPICE devices cut trtol to 1 for the whole circuit**, which took 25 % more
+time steps. The whole-converter decks set ngspice's ``xtrtol`` back to the
+analog default of 7.
+
+2 Departures from the plan
+==========================
+
+The first cut departs from "Kudova architecture" in the points below. Each is
+open to review.
+
+**residue_amp has a REFRESH port.** Section 5 of the plan asks for one CMFB
+refresh each clock period during reset, but the cell's port list in Section 3
+carries no clock. The logic drives REFRESH with the CLK high phase of cycles 1
+to 8, and holds it low during amplification, when the refresh capacitors stand
+in parallel with the sense capacitors.
+
+**The loop bench takes the return ratio from two injections**, not from a
+series loop-break probe. The whole differential loop (OTA, Cf and its switch)
+lies inside residue_amp, with no port at which a probe could be inserted. The
+bench measures the gain from the OTA gates to the outputs with the first-stage
+references driven, then the feedback from the outputs to the gates with the
+outputs driven by a current, and multiplies them. The common-mode loop is taken
+the same way at the CMFB control node. The DC paths of the floating nodes are
+10 MOhm resistors fed by behavioural sources in the bench.
+
+**The comparator is a dynamic preamplifier in front of a StrongARM latch**,
+not a bare StrongARM, for the kickback failure of Section 1.4.
+
+**The logic runs as two co-simulated copies**, each driving half of the
+controls, for the output-width limit of Section 1.1.
+
+3 Open problems
+===============
+
+The first cut leaves the problems below open. None of them moves a row of the
+specification in the last sign-off run.
+
+**Bootstrap overstress at turn-off.** At ff_hot the bootstrap puts up to 1.57 V
+between the gate and drain of its input-to-plate switch for under 1 ns, and the
+node between its series PMOS is left about one threshold above VDDA.
+
+**Residue amplifier swing.** At full-scale residue the outputs reach 0.867 V at
+ss_cold and 0.334 V at ff_hot, outside the 0.35 to 0.85 V of the plan, because
+the output common mode still moves by about 20 mV across corners. At ff_hot the
+PMOS cascode of the first stage has only 0.09 V across it, and A0 at ss_hot is
+1.4 dB above the 75 dB budget.
+
+**Second-stage comparator input range.** The second-stage top plates reach
+1.08 V at full-scale residue, above the 0.85 V of the plan. The comparator works
+there, with its preamplifier gain falling from about 38 at 0.55 V to 11 at
+1.08 V, and its offset at that common mode is not measured.
+
+**Switch overlap in the DACs.** A VCM switch turns off about one gate delay
+after a reference switch turns on, and the charge that this costs is not
+measured.

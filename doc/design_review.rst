@@ -109,8 +109,10 @@ bench or run that exercises it.
      - moderate
      - Bootstrap arranged so that no device sees more than VDDA across two
        terminals.
-     - Bootstrap terminal voltages at ff_hot, development run of the cell; the
-       recorded make target is not built yet
+     - Not covered yet. A development run of the cell at ff_hot, not kept in
+       the project, showed up to 1.57 V from gate to drain of the input-to-plate
+       switch for under 1 ns at turn-off. The recorded make target is not built
+       yet, and the item stands in the list of open items
    * - R13
      - At ff_hot a minimum-length NMOS leaks 50 to 100 nA/um, so the 2.5 uA aim
        allows only 25 to 50 um of unstacked off width.

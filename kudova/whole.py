@@ -9,9 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from kudova import measure
+from kudova import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 31.25e-9
@@ -68,6 +66,8 @@ def top_level(folder):
     return path
 
 
+# XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit,
+# which costs a third more steps. The analog default is restored.
 def deck(title, header, netlist, top, sources, stop, extra_saves=()):
     saves = " ".join(["v(valid)", *(f"v({bit})" for bit in BITS), *extra_saves])
     return "\n".join([
@@ -80,6 +80,7 @@ def deck(title, header, netlist, top, sources, stop, extra_saves=()):
         f".tran 0.1n {stop:.6e} 0 {TMAX:.1e} uic",
         ".control",
         f"save {saves}",
+        "set xtrtol=7",
         "run",
         f"wrdata waves.txt {saves}",
         ".endc",
@@ -119,10 +120,7 @@ def run(decks, folder):
 
 
 def read_waves(place, names):
-    """Columns of a wrdata file, which writes time before every vector."""
-    data = np.loadtxt(place / "waves.txt", ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        raise SegmentError(f"{place}/waves.txt has {data.shape[1]} columns, not {2 * len(names)}")
+    data = post.read_columns(place / "waves.txt", 2 * len(names))
     waves = {"time": data[:, 0]}
     for index, name in enumerate(names):
         waves[name] = data[:, 2 * index + 1]

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {kudova   Top level: both stages, residue amplifier, bias and logic} -200 -260 0 0 0.4 0.4 {}
+T {============================================================
+kudova.sch   Top level of the converter
+============================================================} -200 -320 0 0 0.4 0.4 {}
 T {Pins} -700 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -160 0 0 {name=p1 lab=VINP}
 C {ipin.sym} -700 -140 0 0 {name=p2 lab=VINN}

@@ -26,12 +26,31 @@ The diagram below shows the two stages, the residue amplifier and the logic.
 
 ## 2 Results
 
-The table gives every row of the specification with the figure of the run that made it. A figure comes from the
-schematic (transistor level, estimated wire loads, the logic co-simulated as RTL) unless it says otherwise. Runs named
-`sim BENCH CORNER` are `signoff sim signoff/kudova.toml BENCH --corner CORNER`; `CI` is the `signoff run` of the
-landing's CI.
+The table gives every locked row with its figure at each corner that the row names. "Schematic" means transistor
+level with estimated wire loads, with the logic co-simulated as RTL through d_cosim. No layout is drawn yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Residue error, full-scale residue (mV) | ≤ 7 | 0.58 | 1.92 | 2.35 | 1.06 | schematic, `residue` |
+| Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 1 | schematic, `converter` |
+| First-stage comparator offset sigma, 30 samples (mV) | ≤ 4 | 1.54 | | | | schematic, `offset` |
+| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | not built | | | | model |
+| Power at 2 MS/s (mW) | ≤ 1.5 | 0.259 | | | | schematic, `sine` |
+| Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | schematic, `wakeup` |
+| VDDA current in PD (µA) | ≤ 5 | | | | 0.65 | schematic, `sleep` |
+| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 61.6 | | | | schematic, `sine` |
+| Model against transistors, eight DC codes (LSB) | ≤ 1 | not built | | | | model and schematic |
+| Residue loop phase margin (deg) | ≥ 60 | 87.0 | 108.7 | 90.5 | 80.5 | schematic, `loop` |
+| CMFB loop phase margin (deg) | ≥ 45 | 56.1 | 57.1 | 59.0 | 51.8 | schematic, `loop` |
+| Logic bench failures, unknown outputs after reset | 0 | not built | | | | RTL |
+| Routed logic: setup and hold slack, route violations | ≥ 0, 0 | not built | | | | OpenROAD |
+
+Every figure in the table comes from `signoff run signoff/kudova.toml` in the landing's CI (`.ci/run`). The same run
+printed a residue amplifier A0 of 82.8, 82.4, 76.4 and 76.2 dB at tt, ss_cold, ss_hot and ff_hot from the `loop`
+bench. The power figure is the mean over the sine record of every supply, reference, common-mode and bias source,
+and it leaves out the logic, which runs as RTL and draws no current in the simulation. The devices are silent in a
+transient, so the sine record's SNDR holds quantization, settling and distortion but no device noise. Rows marked
+"not built" stand in `signoff/pending`, with every other part of the specification not built yet.
 
 ## 3 Getting started
 
@@ -75,7 +94,13 @@ common-mode feedback has had 16 refreshes before the first valid code.
 
 ## 5 Simulation speed
 
-SPEED_TEXT
+A whole-converter transient costs about 2.7 CPU minutes per simulated microsecond at tt, measured on one 0.6 µs
+segment of the `converter` bench run beside one other simulation (97 s of CPU), with about 7,400 time steps per µs.
+With every core busy the rate rises to about 3.2. Each whole-converter segment needs 2.9 µs: two frames of wake, in
+which the logic drops its codes, four converted frames and the pipeline latency. The `converter` bench therefore runs
+two segments of four inputs side by side, and the `sine` bench eight segments of four codes. In the full sign-off run
+the longest single simulation, a `converter` segment at tt, took 16 minutes of wall time, and `signoff run` took
+26.5 minutes on 8 cores (205 CPU minutes). CI_TIME_TEXT
 
 ## 6 Files
 
