@@ -48,9 +48,11 @@ level with estimated wire loads, with the logic co-simulated as RTL through d_co
 Every figure in the table comes from `signoff run signoff/kudova.toml` in the landing's CI (`.ci/run`). The same run
 printed a residue amplifier A0 of 82.8, 82.4, 76.4 and 76.2 dB at tt, ss_cold, ss_hot and ff_hot from the `loop`
 bench. The power figure is the mean over the sine record of every supply, reference, common-mode and bias source,
-and it leaves out the logic, which runs as RTL and draws no current in the simulation. The devices are silent in a
-transient, so the sine record's SNDR holds quantization, settling and distortion but no device noise. Rows marked
-"not built" stand in `signoff/pending`, with every other part of the specification not built yet.
+and it leaves out the logic, which runs as RTL and draws no current in the simulation. In PD at ff_hot the same
+run's `sleep` bench read 1.25 µA from VDDD, the switch drivers' leakage, beside the 0.65 µA from VDDA. The devices
+are silent in a transient, so the sine record's SNDR holds quantization, settling and distortion but no device
+noise. Rows marked "not built" stand in `signoff/pending`, with every other part of the specification not built
+yet.
 
 ## 3 Getting started
 
@@ -96,11 +98,11 @@ common-mode feedback has had 16 refreshes before the first valid code.
 
 A whole-converter transient costs about 2.7 CPU minutes per simulated microsecond at tt, measured on one 0.6 µs
 segment of the `converter` bench run beside one other simulation (97 s of CPU), with about 7,400 time steps per µs.
-With every core busy the rate rises to about 3.2. Each whole-converter segment needs 2.9 µs: two frames of wake, in
+Each whole-converter segment needs 2.9 µs: two frames of wake, in
 which the logic drops its codes, four converted frames and the pipeline latency. The `converter` bench therefore runs
-two segments of four inputs side by side, and the `sine` bench eight segments of four codes. In the full sign-off run
-the longest single simulation, a `converter` segment at tt, took 16 minutes of wall time, and `signoff run` took
-26.5 minutes on 8 cores (205 CPU minutes). CI_TIME_TEXT
+two segments of four inputs side by side, and the `sine` bench eight segments of four codes. In the run of `.ci/run`
+from a clean clone of this landing, the longest single simulation, a `converter` segment at ss_cold, took 13.8
+minutes of wall time, and the whole of `.ci/run` took 22 minutes 25 seconds on 8 cores (173 CPU minutes).
 
 ## 6 Files
 
