@@ -11,9 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kudova import measure, post  # noqa: E402
+from kudova.whole import FIRST_EDGE, PERIOD  # noqa: E402
 
-PERIOD = 31.25e-9
-FIRST_EDGE = 10e-9
 DECISIONS = 64
 
 

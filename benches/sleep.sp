@@ -12,8 +12,6 @@ vpd pd 0 {vddd}
 .tran 1n 3u 0 10n
 .control
 save i(vdda) i(vddd)
-* trtol back to the analog default, which XSPICE devices lower to 1
-set xtrtol=7
 run
 meas tran idda_a avg i(vdda) from=2u to=3u
 meas tran iddd_a avg i(vddd) from=2u to=3u

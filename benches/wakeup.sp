@@ -22,8 +22,6 @@ vpd pd 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
 .tran 0.1n 2.6u 0 0.2n uic
 .control
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-* trtol back to the analog default, which XSPICE devices lower to 1
-set xtrtol=7
 run
 wrdata waves.txt v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

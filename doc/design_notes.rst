@@ -114,8 +114,8 @@ of 4.9 us each, beside the converter bench, took over 20 minutes of wall time.
 The record is now eight segments of four codes, 2.9 us each.
 
 **XSPICE devices cut trtol to 1 for the whole circuit**, which took 25 % more
-time steps. The whole-converter decks set ngspice's ``xtrtol`` back to the
-analog default of 7.
+time steps. The sign-off configuration sets ngspice's ``xtrtol`` back to the
+analog default of 7 for every run.
 
 2 Departures from the plan
 ==========================

@@ -66,8 +66,6 @@ def top_level(folder):
     return path
 
 
-# XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit,
-# which costs a third more steps. The analog default is restored.
 def deck(title, header, netlist, top, sources, stop, extra_saves=()):
     saves = " ".join(["v(valid)", *(f"v({bit})" for bit in BITS), *extra_saves])
     return "\n".join([
@@ -80,7 +78,6 @@ def deck(title, header, netlist, top, sources, stop, extra_saves=()):
         f".tran 0.1n {stop:.6e} 0 {TMAX:.1e} uic",
         ".control",
         f"save {saves}",
-        "set xtrtol=7",
         "run",
         f"wrdata waves.txt {saves}",
         ".endc",
