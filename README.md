@@ -101,8 +101,8 @@ segment of the `converter` bench run beside one other simulation (97 s of CPU), 
 Each whole-converter segment needs 2.9 µs: two frames of wake, in
 which the logic drops its codes, four converted frames and the pipeline latency. The `converter` bench therefore runs
 two segments of four inputs side by side, and the `sine` bench eight segments of four codes. In the run of `.ci/run`
-from a clean clone of this landing, the longest single simulation, a `converter` segment at ss_cold, took 13.8
-minutes of wall time, and the whole of `.ci/run` took 22 minutes 25 seconds on 8 cores (173 CPU minutes).
+from a clean clone of this landing, the longest single simulation, a `converter` segment at ss_cold, took 14.7
+minutes of wall time, and the whole of `.ci/run` took 24 minutes 25 seconds on 8 cores (186 CPU minutes).
 
 ## 6 Files
 
