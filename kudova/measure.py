@@ -82,6 +82,10 @@ def sndr_db(codes, cycles):
     if cycles <= 0 or cycles >= count / 2 or math.gcd(int(cycles), count) != 1:
         raise MeasureError(f"{cycles} cycles in {count} samples is not a coherent record")
     spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+    # The Nyquist bin of an even record has no mirror among the negative
+    # frequencies, so it holds half the weight of every other bin.
+    if count % 2 == 0:
+        spectrum[-1] /= 2
     signal = spectrum[cycles]
     rest = np.sum(spectrum[1:]) - signal
     if signal <= 0:

@@ -99,6 +99,12 @@ def test_sndr_tracks_amplitude():
     assert measure.sndr_db(small, 7) == pytest.approx(20 * math.log10(50), abs=1e-6)
 
 
+def test_sndr_weighs_nyquist_bin_once():
+    count = np.arange(32)
+    record = 512 + 400 * np.sin(2 * np.pi * 7 * count / 32) + 4 * np.cos(np.pi * count)
+    assert measure.sndr_db(record, 7) == pytest.approx(10 * math.log10(400**2 / 2 / 4**2), abs=1e-6)
+
+
 def test_sndr_ignores_offset():
     count = np.arange(32)
     record = 900 + 100 * np.sin(2 * np.pi * 7 * count / 32) + 1 * np.sin(2 * np.pi * 9 * count / 32)
