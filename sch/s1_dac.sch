@@ -20,7 +20,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MI4 l=0.13u w=3.2u ng=2 m=1 model
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=bot4}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=VG}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=wi}
 T {0.2 um a unit, light VG load} 110 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=MR4P l=0.13u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=l9 lab=VREFP}
@@ -85,7 +85,7 @@ T {pull-down, half PMOS} 110 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPH4a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l49 lab=VDDD}
 C {lab_pin.sym} 20 1430 0 1 {name=l50 lab=vcmb4}
-C {lab_pin.sym} -20 1400 0 0 {name=l51 lab=hold}
+C {lab_pin.sym} -20 1400 0 0 {name=l51 lab=hold_buffered}
 C {lab_pin.sym} 20 1400 0 1 {name=l52 lab=VDDD}
 T {VCM enable, sized to group} 110 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPH4b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -103,7 +103,7 @@ T {parallel pull-up} 510 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1490 0 0 {name=MNH4a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1460 0 1 {name=l61 lab=vcmb4}
 C {lab_pin.sym} 20 1520 0 1 {name=l62 lab=vcmb4_stack1}
-C {lab_pin.sym} -20 1490 0 0 {name=l63 lab=hold}
+C {lab_pin.sym} -20 1490 0 0 {name=l63 lab=hold_buffered}
 C {lab_pin.sym} 20 1490 0 1 {name=l64 lab=VSS}
 T {series stack, widened} 110 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1490 0 0 {name=MNH4b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l73 lab=VDDD}
 C {lab_pin.sym} 20 1630 0 1 {name=l74 lab=vcm4}
 C {lab_pin.sym} -20 1600 0 0 {name=l75 lab=vcmb4}
 C {lab_pin.sym} 20 1600 0 1 {name=l76 lab=VDDD}
-T {twice NMOS, even edges} 110 1590 0 0 0.2 0.2 {}
+T {twice NMOS, rise within 1.5x fall} 110 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1690 0 0 {name=MNV4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1660 0 1 {name=l77 lab=vcm4}
 C {lab_pin.sym} 20 1720 0 1 {name=l78 lab=VSS}
@@ -141,7 +141,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MI3 l=0.13u w=1.6u ng=1 m=1 mod
 C {lab_pin.sym} 720 170 0 1 {name=l85 lab=VIN}
 C {lab_pin.sym} 720 230 0 1 {name=l86 lab=bot3}
 C {lab_pin.sym} 680 200 0 0 {name=l87 lab=VG}
-C {lab_pin.sym} 720 200 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 720 200 0 1 {name=l88 lab=wi}
 T {0.2 um a unit, light VG load} 810 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 350 0 0 {name=MR3P l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 320 0 1 {name=l89 lab=VREFP}
@@ -206,7 +206,7 @@ T {pull-down, half PMOS} 810 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1400 0 0 {name=MPH3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l129 lab=VDDD}
 C {lab_pin.sym} 720 1430 0 1 {name=l130 lab=vcmb3}
-C {lab_pin.sym} 680 1400 0 0 {name=l131 lab=hold}
+C {lab_pin.sym} 680 1400 0 0 {name=l131 lab=hold_buffered}
 C {lab_pin.sym} 720 1400 0 1 {name=l132 lab=VDDD}
 T {VCM enable, sized to group} 810 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MPH3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -224,7 +224,7 @@ T {parallel pull-up} 1210 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1490 0 0 {name=MNH3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1460 0 1 {name=l141 lab=vcmb3}
 C {lab_pin.sym} 720 1520 0 1 {name=l142 lab=vcmb3_stack1}
-C {lab_pin.sym} 680 1490 0 0 {name=l143 lab=hold}
+C {lab_pin.sym} 680 1490 0 0 {name=l143 lab=hold_buffered}
 C {lab_pin.sym} 720 1490 0 1 {name=l144 lab=VSS}
 T {series stack, widened} 810 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1490 0 0 {name=MNH3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 720 1570 0 1 {name=l153 lab=VDDD}
 C {lab_pin.sym} 720 1630 0 1 {name=l154 lab=vcm3}
 C {lab_pin.sym} 680 1600 0 0 {name=l155 lab=vcmb3}
 C {lab_pin.sym} 720 1600 0 1 {name=l156 lab=VDDD}
-T {twice NMOS, even edges} 810 1590 0 0 0.2 0.2 {}
+T {twice NMOS, rise within 1.5x fall} 810 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1690 0 0 {name=MNV3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1660 0 1 {name=l157 lab=vcm3}
 C {lab_pin.sym} 720 1720 0 1 {name=l158 lab=VSS}
@@ -262,7 +262,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MI2 l=0.13u w=0.8u ng=1 m=1 mo
 C {lab_pin.sym} 1420 170 0 1 {name=l165 lab=VIN}
 C {lab_pin.sym} 1420 230 0 1 {name=l166 lab=bot2}
 C {lab_pin.sym} 1380 200 0 0 {name=l167 lab=VG}
-C {lab_pin.sym} 1420 200 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 1420 200 0 1 {name=l168 lab=wi}
 T {0.2 um a unit, light VG load} 1510 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 350 0 0 {name=MR2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 320 0 1 {name=l169 lab=VREFP}
@@ -327,7 +327,7 @@ T {pull-down, half PMOS} 1510 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MPH2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 1 {name=l209 lab=VDDD}
 C {lab_pin.sym} 1420 1430 0 1 {name=l210 lab=vcmb2}
-C {lab_pin.sym} 1380 1400 0 0 {name=l211 lab=hold}
+C {lab_pin.sym} 1380 1400 0 0 {name=l211 lab=hold_buffered}
 C {lab_pin.sym} 1420 1400 0 1 {name=l212 lab=VDDD}
 T {VCM enable, sized to group} 1510 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MPH2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -345,7 +345,7 @@ T {parallel pull-up} 1910 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1490 0 0 {name=MNH2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1460 0 1 {name=l221 lab=vcmb2}
 C {lab_pin.sym} 1420 1520 0 1 {name=l222 lab=vcmb2_stack1}
-C {lab_pin.sym} 1380 1490 0 0 {name=l223 lab=hold}
+C {lab_pin.sym} 1380 1490 0 0 {name=l223 lab=hold_buffered}
 C {lab_pin.sym} 1420 1490 0 1 {name=l224 lab=VSS}
 T {series stack, widened} 1510 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1490 0 0 {name=MNH2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -365,7 +365,7 @@ C {lab_pin.sym} 1420 1570 0 1 {name=l233 lab=VDDD}
 C {lab_pin.sym} 1420 1630 0 1 {name=l234 lab=vcm2}
 C {lab_pin.sym} 1380 1600 0 0 {name=l235 lab=vcmb2}
 C {lab_pin.sym} 1420 1600 0 1 {name=l236 lab=VDDD}
-T {twice NMOS, even edges} 1510 1590 0 0 0.2 0.2 {}
+T {twice NMOS, rise within 1.5x fall} 1510 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1690 0 0 {name=MNV2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1660 0 1 {name=l237 lab=vcm2}
 C {lab_pin.sym} 1420 1720 0 1 {name=l238 lab=VSS}
@@ -383,7 +383,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MI1 l=0.13u w=0.4u ng=1 m=1 mo
 C {lab_pin.sym} 2120 170 0 1 {name=l245 lab=VIN}
 C {lab_pin.sym} 2120 230 0 1 {name=l246 lab=bot1}
 C {lab_pin.sym} 2080 200 0 0 {name=l247 lab=VG}
-C {lab_pin.sym} 2120 200 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} 2120 200 0 1 {name=l248 lab=wi}
 T {0.2 um a unit, light VG load} 2210 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 350 0 0 {name=MR1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 320 0 1 {name=l249 lab=VREFP}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 2120 430 0 1 {name=l253 lab=bot1}
 C {lab_pin.sym} 2120 490 0 1 {name=l254 lab=VREFN}
 C {lab_pin.sym} 2080 460 0 0 {name=l255 lab=dn1}
 C {lab_pin.sym} 2120 460 0 1 {name=l256 lab=VSS}
-T {0.3 um a unit, tau 0.6 ns} 2210 450 0 0 0.2 0.2 {}
+T {0.3 um a unit, tau 0.8 ns at ss_cold} 2210 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNC1 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l257 lab=bot1}
 C {lab_pin.sym} 2120 630 0 1 {name=l258 lab=VCM}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 2120 770 0 1 {name=l265 lab=VDDD}
 C {lab_pin.sym} 2120 830 0 1 {name=l266 lab=upb1}
 C {lab_pin.sym} 2080 800 0 0 {name=l267 lab=UP[1]}
 C {lab_pin.sym} 2120 800 0 1 {name=l268 lab=VDDD}
-T {sized to group} 2210 790 0 0 0.2 0.2 {}
+T {light load, kept at 0.6 um} 2210 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 890 0 0 {name=MNU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 860 0 1 {name=l269 lab=upb1}
 C {lab_pin.sym} 2120 920 0 1 {name=l270 lab=VSS}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 2120 1170 0 1 {name=l281 lab=VDDD}
 C {lab_pin.sym} 2120 1230 0 1 {name=l282 lab=dn1}
 C {lab_pin.sym} 2080 1200 0 0 {name=l283 lab=dnb1}
 C {lab_pin.sym} 2120 1200 0 1 {name=l284 lab=VDDD}
-T {sized to group} 2210 1190 0 0 0.2 0.2 {}
+T {light load, kept at 0.6 um} 2210 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1290 0 0 {name=MND1B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1260 0 1 {name=l285 lab=dn1}
 C {lab_pin.sym} 2120 1320 0 1 {name=l286 lab=VSS}
@@ -448,9 +448,9 @@ T {pull-down, half PMOS} 2210 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1400 0 0 {name=MPH1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1370 0 1 {name=l289 lab=VDDD}
 C {lab_pin.sym} 2120 1430 0 1 {name=l290 lab=vcmb1}
-C {lab_pin.sym} 2080 1400 0 0 {name=l291 lab=hold}
+C {lab_pin.sym} 2080 1400 0 0 {name=l291 lab=hold_buffered}
 C {lab_pin.sym} 2120 1400 0 1 {name=l292 lab=VDDD}
-T {VCM enable, sized to group} 2210 1390 0 0 0.2 0.2 {}
+T {VCM enable, kept at 0.6 um} 2210 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1400 0 0 {name=MPH1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 1 {name=l293 lab=VDDD}
 C {lab_pin.sym} 2320 1430 0 1 {name=l294 lab=vcmb1}
@@ -466,7 +466,7 @@ T {parallel pull-up} 2610 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1490 0 0 {name=MNH1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1460 0 1 {name=l301 lab=vcmb1}
 C {lab_pin.sym} 2120 1520 0 1 {name=l302 lab=vcmb1_stack1}
-C {lab_pin.sym} 2080 1490 0 0 {name=l303 lab=hold}
+C {lab_pin.sym} 2080 1490 0 0 {name=l303 lab=hold_buffered}
 C {lab_pin.sym} 2120 1490 0 1 {name=l304 lab=VSS}
 T {series stack, widened} 2210 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1490 0 0 {name=MNH1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -486,7 +486,7 @@ C {lab_pin.sym} 2120 1570 0 1 {name=l313 lab=VDDD}
 C {lab_pin.sym} 2120 1630 0 1 {name=l314 lab=vcm1}
 C {lab_pin.sym} 2080 1600 0 0 {name=l315 lab=vcmb1}
 C {lab_pin.sym} 2120 1600 0 1 {name=l316 lab=VDDD}
-T {twice NMOS, even edges} 2210 1590 0 0 0.2 0.2 {}
+T {twice NMOS, rise within 1.5x fall} 2210 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1690 0 0 {name=MNV1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1660 0 1 {name=l317 lab=vcm1}
 C {lab_pin.sym} 2120 1720 0 1 {name=l318 lab=VSS}
@@ -504,7 +504,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MI0 l=0.13u w=0.2u ng=1 m=1 mo
 C {lab_pin.sym} 2820 170 0 1 {name=l325 lab=VIN}
 C {lab_pin.sym} 2820 230 0 1 {name=l326 lab=bot0}
 C {lab_pin.sym} 2780 200 0 0 {name=l327 lab=VG}
-C {lab_pin.sym} 2820 200 0 1 {name=l328 lab=VSS}
+C {lab_pin.sym} 2820 200 0 1 {name=l328 lab=wi}
 T {0.2 um a unit, light VG load} 2910 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 350 0 0 {name=MR0P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 320 0 1 {name=l329 lab=VREFP}
@@ -517,7 +517,7 @@ C {lab_pin.sym} 2820 430 0 1 {name=l333 lab=bot0}
 C {lab_pin.sym} 2820 490 0 1 {name=l334 lab=VREFN}
 C {lab_pin.sym} 2780 460 0 0 {name=l335 lab=dn0}
 C {lab_pin.sym} 2820 460 0 1 {name=l336 lab=VSS}
-T {0.3 um a unit, tau 0.6 ns} 2910 450 0 0 0.2 0.2 {}
+T {0.3 um a unit, tau 0.9 ns at ss_cold} 2910 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MNC0 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l337 lab=bot0}
 C {lab_pin.sym} 2820 630 0 1 {name=l338 lab=VCM}
@@ -535,7 +535,7 @@ C {lab_pin.sym} 2820 770 0 1 {name=l345 lab=VDDD}
 C {lab_pin.sym} 2820 830 0 1 {name=l346 lab=upb0}
 C {lab_pin.sym} 2780 800 0 0 {name=l347 lab=UP[0]}
 C {lab_pin.sym} 2820 800 0 1 {name=l348 lab=VDDD}
-T {sized to group} 2910 790 0 0 0.2 0.2 {}
+T {light load, kept at 0.6 um} 2910 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 890 0 0 {name=MNU0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 860 0 1 {name=l349 lab=upb0}
 C {lab_pin.sym} 2820 920 0 1 {name=l350 lab=VSS}
@@ -559,7 +559,7 @@ C {lab_pin.sym} 2820 1170 0 1 {name=l361 lab=VDDD}
 C {lab_pin.sym} 2820 1230 0 1 {name=l362 lab=dn0}
 C {lab_pin.sym} 2780 1200 0 0 {name=l363 lab=dnb0}
 C {lab_pin.sym} 2820 1200 0 1 {name=l364 lab=VDDD}
-T {sized to group} 2910 1190 0 0 0.2 0.2 {}
+T {light load, kept at 0.6 um} 2910 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1290 0 0 {name=MND0B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1260 0 1 {name=l365 lab=dn0}
 C {lab_pin.sym} 2820 1320 0 1 {name=l366 lab=VSS}
@@ -569,9 +569,9 @@ T {pull-down, half PMOS} 2910 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MPH0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 1 {name=l369 lab=VDDD}
 C {lab_pin.sym} 2820 1430 0 1 {name=l370 lab=vcmb0}
-C {lab_pin.sym} 2780 1400 0 0 {name=l371 lab=hold}
+C {lab_pin.sym} 2780 1400 0 0 {name=l371 lab=hold_buffered}
 C {lab_pin.sym} 2820 1400 0 1 {name=l372 lab=VDDD}
-T {VCM enable, sized to group} 2910 1390 0 0 0.2 0.2 {}
+T {VCM enable, kept at 0.6 um} 2910 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=MPH0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l373 lab=VDDD}
 C {lab_pin.sym} 3020 1430 0 1 {name=l374 lab=vcmb0}
@@ -587,7 +587,7 @@ T {parallel pull-up} 3310 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1490 0 0 {name=MNH0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1460 0 1 {name=l381 lab=vcmb0}
 C {lab_pin.sym} 2820 1520 0 1 {name=l382 lab=vcmb0_stack1}
-C {lab_pin.sym} 2780 1490 0 0 {name=l383 lab=hold}
+C {lab_pin.sym} 2780 1490 0 0 {name=l383 lab=hold_buffered}
 C {lab_pin.sym} 2820 1490 0 1 {name=l384 lab=VSS}
 T {series stack, widened} 2910 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1490 0 0 {name=MNH0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -607,7 +607,7 @@ C {lab_pin.sym} 2820 1570 0 1 {name=l393 lab=VDDD}
 C {lab_pin.sym} 2820 1630 0 1 {name=l394 lab=vcm0}
 C {lab_pin.sym} 2780 1600 0 0 {name=l395 lab=vcmb0}
 C {lab_pin.sym} 2820 1600 0 1 {name=l396 lab=VDDD}
-T {twice NMOS, even edges} 2910 1590 0 0 0.2 0.2 {}
+T {twice NMOS, rise within 1.5x fall} 2910 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1690 0 0 {name=MNV0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1660 0 1 {name=l397 lab=vcm0}
 C {lab_pin.sym} 2820 1720 0 1 {name=l398 lab=VSS}
@@ -625,12 +625,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3500 200 0 0 {name=MID l=0.13u w=0.2u ng=1 m=1 mo
 C {lab_pin.sym} 3520 170 0 1 {name=l405 lab=VIN}
 C {lab_pin.sym} 3520 230 0 1 {name=l406 lab=botd}
 C {lab_pin.sym} 3480 200 0 0 {name=l407 lab=VG}
-C {lab_pin.sym} 3520 200 0 1 {name=l408 lab=VSS}
+C {lab_pin.sym} 3520 200 0 1 {name=l408 lab=wi}
 T {0.2 um a unit, light VG load} 3610 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 350 0 0 {name=MNCD l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 320 0 1 {name=l409 lab=botd}
 C {lab_pin.sym} 3520 380 0 1 {name=l410 lab=VCM}
-C {lab_pin.sym} 3480 350 0 0 {name=l411 lab=hold}
+C {lab_pin.sym} 3480 350 0 0 {name=l411 lab=hold_buffered}
 C {lab_pin.sym} 3520 350 0 1 {name=l412 lab=VSS}
 T {unit VCM gate, long L for VT} 3610 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 440 0 0 {name=MPCD l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -639,6 +639,24 @@ C {lab_pin.sym} 3520 470 0 1 {name=l414 lab=botd}
 C {lab_pin.sym} 3480 440 0 0 {name=l415 lab=holdb}
 C {lab_pin.sym} 3520 440 0 1 {name=l416 lab=VDDD}
 T {NMOS width, L 0.3 um} 3610 430 0 0 0.2 0.2 {}
+T {input switch well} 3860 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/isolbox.sym} 3900 60 0 0 {name=DWI model=isolbox l=6u w=12u spiceprefix=X}
+C {lab_pin.sym} 3900 0 0 1 {name=l471 lab=wi}
+C {lab_pin.sym} 3900 60 0 1 {name=l472 lab=VDDD}
+C {lab_pin.sym} 3900 120 0 1 {name=l473 lab=VSS}
+T {own well of MI4 to MID and MWV} 3940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 260 0 0 {name=MWV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 230 0 1 {name=l474 lab=VIN}
+C {lab_pin.sym} 3920 290 0 1 {name=l475 lab=wi}
+C {lab_pin.sym} 3880 260 0 0 {name=l476 lab=VG}
+C {lab_pin.sym} 3920 260 0 1 {name=l477 lab=wi}
+T {well at VIN while sampling} 3960 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 380 0 0 {name=MWS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 350 0 1 {name=l478 lab=wi}
+C {lab_pin.sym} 3920 410 0 1 {name=l479 lab=VCM}
+C {lab_pin.sym} 3880 380 0 0 {name=l480 lab=hold_buffered}
+C {lab_pin.sym} 3920 380 0 1 {name=l481 lab=VSS}
+T {well at VCM within 70 ns of HOLD} 3960 370 0 0 0.2 0.2 {}
 T {top plate to VCM} 4160 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 4500 0 0 0 {name=CWT model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 4500 -30 0 1 {name=l417 lab=TOP}
@@ -647,9 +665,9 @@ T {top-plate route} 4590 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=MNT l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l419 lab=TOP}
 C {lab_pin.sym} 4220 230 0 1 {name=l420 lab=VCM}
-C {lab_pin.sym} 4180 200 0 0 {name=l421 lab=tops}
+C {lab_pin.sym} 4180 200 0 0 {name=l421 lab=tops_buffered}
 C {lab_pin.sym} 4220 200 0 1 {name=l422 lab=VSS}
-T {2.1 kohm at ss_cold, long L} 4310 190 0 0 0.2 0.2 {}
+T {1.9 kohm at ss_cold, long L} 4310 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 290 0 0 {name=MPT l=0.3u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 260 0 1 {name=l423 lab=VCM}
 C {lab_pin.sym} 4220 320 0 1 {name=l424 lab=TOP}
@@ -670,12 +688,12 @@ C {lab_pin.sym} 4220 890 0 1 {name=l434 lab=VSS}
 T {pull-down, half PMOS} 4310 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=MPTB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 970 0 1 {name=l435 lab=VDDD}
-C {lab_pin.sym} 4220 1030 0 1 {name=l436 lab=tops}
+C {lab_pin.sym} 4220 1030 0 1 {name=l436 lab=tops_buffered}
 C {lab_pin.sym} 4180 1000 0 0 {name=l437 lab=topsb}
 C {lab_pin.sym} 4220 1000 0 1 {name=l438 lab=VDDD}
 T {drives 10 um gate} 4310 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1090 0 0 {name=MNTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1060 0 1 {name=l439 lab=tops}
+C {lab_pin.sym} 4220 1060 0 1 {name=l439 lab=tops_buffered}
 C {lab_pin.sym} 4220 1120 0 1 {name=l440 lab=VSS}
 C {lab_pin.sym} 4180 1090 0 0 {name=l441 lab=topsb}
 C {lab_pin.sym} 4220 1090 0 1 {name=l442 lab=VSS}
@@ -694,12 +712,12 @@ C {lab_pin.sym} 4220 1290 0 1 {name=l450 lab=VSS}
 T {pull-down, half PMOS} 4310 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1400 0 0 {name=MPHB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1370 0 1 {name=l451 lab=VDDD}
-C {lab_pin.sym} 4220 1430 0 1 {name=l452 lab=hold}
+C {lab_pin.sym} 4220 1430 0 1 {name=l452 lab=hold_buffered}
 C {lab_pin.sym} 4180 1400 0 0 {name=l453 lab=holdb}
 C {lab_pin.sym} 4220 1400 0 1 {name=l454 lab=VDDD}
-T {six gate loads} 4310 1390 0 0 0.2 0.2 {}
+T {twelve gate loads} 4310 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1490 0 0 {name=MNHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1460 0 1 {name=l455 lab=hold}
+C {lab_pin.sym} 4220 1460 0 1 {name=l455 lab=hold_buffered}
 C {lab_pin.sym} 4220 1520 0 1 {name=l456 lab=VSS}
 C {lab_pin.sym} 4180 1490 0 0 {name=l457 lab=holdb}
 C {lab_pin.sym} 4220 1490 0 1 {name=l458 lab=VSS}

@@ -19,7 +19,7 @@ T {bottom-plate route} 390 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNS4 l=0.5u w=4.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=bot4}
-C {lab_pin.sym} -20 200 0 0 {name=l7 lab=sample}
+C {lab_pin.sym} -20 200 0 0 {name=l7 lab=sample_buffered}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
 T {0.3 um a unit, 0.35-0.85 V} 110 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 290 0 0 {name=MPS4 l=0.3u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -31,7 +31,7 @@ T {NMOS width, L 0.3 um} 110 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNK4 l=0.5u w=4.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=bot4}
 C {lab_pin.sym} 20 430 0 1 {name=l14 lab=VCM}
-C {lab_pin.sym} -20 400 0 0 {name=l15 lab=park}
+C {lab_pin.sym} -20 400 0 0 {name=l15 lab=park_buffered}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=VSS}
 T {0.3 um a unit, long L for VT} 110 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 490 0 0 {name=MPK4 l=0.3u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -79,7 +79,7 @@ T {pull-down, half PMOS} 110 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPP4a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l45 lab=VDDD}
 C {lab_pin.sym} 20 1330 0 1 {name=l46 lab=refpb4}
-C {lab_pin.sym} -20 1300 0 0 {name=l47 lab=set}
+C {lab_pin.sym} -20 1300 0 0 {name=l47 lab=set_buffered}
 C {lab_pin.sym} 20 1300 0 1 {name=l48 lab=VDDD}
 T {VREFP unless stepped} 110 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MPP4b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -91,7 +91,7 @@ T {parallel pull-up} 310 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1390 0 0 {name=MNP4a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1360 0 1 {name=l53 lab=refpb4}
 C {lab_pin.sym} 20 1420 0 1 {name=l54 lab=refpb4_stack1}
-C {lab_pin.sym} -20 1390 0 0 {name=l55 lab=set}
+C {lab_pin.sym} -20 1390 0 0 {name=l55 lab=set_buffered}
 C {lab_pin.sym} 20 1390 0 1 {name=l56 lab=VSS}
 T {series stack, widened} 110 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1390 0 0 {name=MNP4b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -103,7 +103,7 @@ T {series stack, widened} 310 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPN4a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l61 lab=VDDD}
 C {lab_pin.sym} 20 1530 0 1 {name=l62 lab=refnb4}
-C {lab_pin.sym} -20 1500 0 0 {name=l63 lab=set}
+C {lab_pin.sym} -20 1500 0 0 {name=l63 lab=set_buffered}
 C {lab_pin.sym} 20 1500 0 1 {name=l64 lab=VDDD}
 T {VREFN when stepped} 110 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MPN4b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -115,7 +115,7 @@ T {parallel pull-up} 310 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1590 0 0 {name=MNN4a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1560 0 1 {name=l69 lab=refnb4}
 C {lab_pin.sym} 20 1620 0 1 {name=l70 lab=refnb4_stack1}
-C {lab_pin.sym} -20 1590 0 0 {name=l71 lab=set}
+C {lab_pin.sym} -20 1590 0 0 {name=l71 lab=set_buffered}
 C {lab_pin.sym} 20 1590 0 1 {name=l72 lab=VSS}
 T {series stack, widened} 110 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1590 0 0 {name=MNN4b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1000 30 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MNS3 l=0.5u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l89 lab=VIN}
 C {lab_pin.sym} 720 230 0 1 {name=l90 lab=bot3}
-C {lab_pin.sym} 680 200 0 0 {name=l91 lab=sample}
+C {lab_pin.sym} 680 200 0 0 {name=l91 lab=sample_buffered}
 C {lab_pin.sym} 720 200 0 1 {name=l92 lab=VSS}
 T {0.3 um a unit, 0.35-0.85 V} 810 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 290 0 0 {name=MPS3 l=0.3u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -158,7 +158,7 @@ T {NMOS width, L 0.3 um} 810 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNK3 l=0.5u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l97 lab=bot3}
 C {lab_pin.sym} 720 430 0 1 {name=l98 lab=VCM}
-C {lab_pin.sym} 680 400 0 0 {name=l99 lab=park}
+C {lab_pin.sym} 680 400 0 0 {name=l99 lab=park_buffered}
 C {lab_pin.sym} 720 400 0 1 {name=l100 lab=VSS}
 T {0.3 um a unit, long L for VT} 810 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 490 0 0 {name=MPK3 l=0.3u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -206,7 +206,7 @@ T {pull-down, half PMOS} 810 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1300 0 0 {name=MPP3a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1270 0 1 {name=l129 lab=VDDD}
 C {lab_pin.sym} 720 1330 0 1 {name=l130 lab=refpb3}
-C {lab_pin.sym} 680 1300 0 0 {name=l131 lab=set}
+C {lab_pin.sym} 680 1300 0 0 {name=l131 lab=set_buffered}
 C {lab_pin.sym} 720 1300 0 1 {name=l132 lab=VDDD}
 T {VREFP unless stepped} 810 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MPP3b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -218,7 +218,7 @@ T {parallel pull-up} 1010 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1390 0 0 {name=MNP3a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1360 0 1 {name=l137 lab=refpb3}
 C {lab_pin.sym} 720 1420 0 1 {name=l138 lab=refpb3_stack1}
-C {lab_pin.sym} 680 1390 0 0 {name=l139 lab=set}
+C {lab_pin.sym} 680 1390 0 0 {name=l139 lab=set_buffered}
 C {lab_pin.sym} 720 1390 0 1 {name=l140 lab=VSS}
 T {series stack, widened} 810 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1390 0 0 {name=MNP3b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -230,7 +230,7 @@ T {series stack, widened} 1010 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=MPN3a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1470 0 1 {name=l145 lab=VDDD}
 C {lab_pin.sym} 720 1530 0 1 {name=l146 lab=refnb3}
-C {lab_pin.sym} 680 1500 0 0 {name=l147 lab=set}
+C {lab_pin.sym} 680 1500 0 0 {name=l147 lab=set_buffered}
 C {lab_pin.sym} 720 1500 0 1 {name=l148 lab=VDDD}
 T {VREFN when stepped} 810 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MPN3b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -242,7 +242,7 @@ T {parallel pull-up} 1010 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1590 0 0 {name=MNN3a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1560 0 1 {name=l153 lab=refnb3}
 C {lab_pin.sym} 720 1620 0 1 {name=l154 lab=refnb3_stack1}
-C {lab_pin.sym} 680 1590 0 0 {name=l155 lab=set}
+C {lab_pin.sym} 680 1590 0 0 {name=l155 lab=set_buffered}
 C {lab_pin.sym} 720 1590 0 1 {name=l156 lab=VSS}
 T {series stack, widened} 810 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1590 0 0 {name=MNN3b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1700 30 0 1 {name=l172 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNS2 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l173 lab=VIN}
 C {lab_pin.sym} 1420 230 0 1 {name=l174 lab=bot2}
-C {lab_pin.sym} 1380 200 0 0 {name=l175 lab=sample}
+C {lab_pin.sym} 1380 200 0 0 {name=l175 lab=sample_buffered}
 C {lab_pin.sym} 1420 200 0 1 {name=l176 lab=VSS}
 T {0.3 um a unit, 0.35-0.85 V} 1510 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 290 0 0 {name=MPS2 l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -285,7 +285,7 @@ T {NMOS width, L 0.3 um} 1510 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNK2 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l181 lab=bot2}
 C {lab_pin.sym} 1420 430 0 1 {name=l182 lab=VCM}
-C {lab_pin.sym} 1380 400 0 0 {name=l183 lab=park}
+C {lab_pin.sym} 1380 400 0 0 {name=l183 lab=park_buffered}
 C {lab_pin.sym} 1420 400 0 1 {name=l184 lab=VSS}
 T {0.3 um a unit, long L for VT} 1510 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 490 0 0 {name=MPK2 l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 1420 680 0 1 {name=l193 lab=bot2}
 C {lab_pin.sym} 1420 740 0 1 {name=l194 lab=VREFN}
 C {lab_pin.sym} 1380 710 0 0 {name=l195 lab=refn2}
 C {lab_pin.sym} 1420 710 0 1 {name=l196 lab=VSS}
-T {0.15 um a unit, tau 0.35 ns} 1510 700 0 0 0.2 0.2 {}
+T {0.15 um a unit, tau 0.4 ns at ss_cold} 1510 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MPD2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 1 {name=l197 lab=VDDD}
 C {lab_pin.sym} 1420 930 0 1 {name=l198 lab=dnb2}
@@ -333,7 +333,7 @@ T {pull-down, half PMOS} 1510 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPP2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1270 0 1 {name=l213 lab=VDDD}
 C {lab_pin.sym} 1420 1330 0 1 {name=l214 lab=refpb2}
-C {lab_pin.sym} 1380 1300 0 0 {name=l215 lab=set}
+C {lab_pin.sym} 1380 1300 0 0 {name=l215 lab=set_buffered}
 C {lab_pin.sym} 1420 1300 0 1 {name=l216 lab=VDDD}
 T {VREFP unless stepped} 1510 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPP2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -345,7 +345,7 @@ T {parallel pull-up} 1710 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1390 0 0 {name=MNP2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1360 0 1 {name=l221 lab=refpb2}
 C {lab_pin.sym} 1420 1420 0 1 {name=l222 lab=refpb2_stack1}
-C {lab_pin.sym} 1380 1390 0 0 {name=l223 lab=set}
+C {lab_pin.sym} 1380 1390 0 0 {name=l223 lab=set_buffered}
 C {lab_pin.sym} 1420 1390 0 1 {name=l224 lab=VSS}
 T {series stack, widened} 1510 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1390 0 0 {name=MNP2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -357,7 +357,7 @@ T {series stack, widened} 1710 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MPN2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 1 {name=l229 lab=VDDD}
 C {lab_pin.sym} 1420 1530 0 1 {name=l230 lab=refnb2}
-C {lab_pin.sym} 1380 1500 0 0 {name=l231 lab=set}
+C {lab_pin.sym} 1380 1500 0 0 {name=l231 lab=set_buffered}
 C {lab_pin.sym} 1420 1500 0 1 {name=l232 lab=VDDD}
 T {VREFN when stepped} 1510 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MPN2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -369,7 +369,7 @@ T {parallel pull-up} 1710 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1590 0 0 {name=MNN2a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1560 0 1 {name=l237 lab=refnb2}
 C {lab_pin.sym} 1420 1620 0 1 {name=l238 lab=refnb2_stack1}
-C {lab_pin.sym} 1380 1590 0 0 {name=l239 lab=set}
+C {lab_pin.sym} 1380 1590 0 0 {name=l239 lab=set_buffered}
 C {lab_pin.sym} 1420 1590 0 1 {name=l240 lab=VSS}
 T {series stack, widened} 1510 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1590 0 0 {name=MNN2b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 2400 30 0 1 {name=l256 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MNS1 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l257 lab=VIN}
 C {lab_pin.sym} 2120 230 0 1 {name=l258 lab=bot1}
-C {lab_pin.sym} 2080 200 0 0 {name=l259 lab=sample}
+C {lab_pin.sym} 2080 200 0 0 {name=l259 lab=sample_buffered}
 C {lab_pin.sym} 2120 200 0 1 {name=l260 lab=VSS}
 T {0.3 um a unit, 0.35-0.85 V} 2210 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 290 0 0 {name=MPS1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -412,7 +412,7 @@ T {NMOS width, L 0.3 um} 2210 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNK1 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l265 lab=bot1}
 C {lab_pin.sym} 2120 430 0 1 {name=l266 lab=VCM}
-C {lab_pin.sym} 2080 400 0 0 {name=l267 lab=park}
+C {lab_pin.sym} 2080 400 0 0 {name=l267 lab=park_buffered}
 C {lab_pin.sym} 2120 400 0 1 {name=l268 lab=VSS}
 T {0.3 um a unit, long L for VT} 2210 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 490 0 0 {name=MPK1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -432,7 +432,7 @@ C {lab_pin.sym} 2120 680 0 1 {name=l277 lab=bot1}
 C {lab_pin.sym} 2120 740 0 1 {name=l278 lab=VREFN}
 C {lab_pin.sym} 2080 710 0 0 {name=l279 lab=refn1}
 C {lab_pin.sym} 2120 710 0 1 {name=l280 lab=VSS}
-T {0.15 um a unit, tau 0.35 ns} 2210 700 0 0 0.2 0.2 {}
+T {0.15 um a unit, tau 0.45 ns at ss_cold} 2210 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 900 0 0 {name=MPD1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 1 {name=l281 lab=VDDD}
 C {lab_pin.sym} 2120 930 0 1 {name=l282 lab=dnb1}
@@ -460,7 +460,7 @@ T {pull-down, half PMOS} 2210 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MPP1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1270 0 1 {name=l297 lab=VDDD}
 C {lab_pin.sym} 2120 1330 0 1 {name=l298 lab=refpb1}
-C {lab_pin.sym} 2080 1300 0 0 {name=l299 lab=set}
+C {lab_pin.sym} 2080 1300 0 0 {name=l299 lab=set_buffered}
 C {lab_pin.sym} 2120 1300 0 1 {name=l300 lab=VDDD}
 T {VREFP unless stepped} 2210 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1300 0 0 {name=MPP1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -472,7 +472,7 @@ T {parallel pull-up} 2410 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1390 0 0 {name=MNP1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1360 0 1 {name=l305 lab=refpb1}
 C {lab_pin.sym} 2120 1420 0 1 {name=l306 lab=refpb1_stack1}
-C {lab_pin.sym} 2080 1390 0 0 {name=l307 lab=set}
+C {lab_pin.sym} 2080 1390 0 0 {name=l307 lab=set_buffered}
 C {lab_pin.sym} 2120 1390 0 1 {name=l308 lab=VSS}
 T {series stack, widened} 2210 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1390 0 0 {name=MNP1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -484,7 +484,7 @@ T {series stack, widened} 2410 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MPN1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l313 lab=VDDD}
 C {lab_pin.sym} 2120 1530 0 1 {name=l314 lab=refnb1}
-C {lab_pin.sym} 2080 1500 0 0 {name=l315 lab=set}
+C {lab_pin.sym} 2080 1500 0 0 {name=l315 lab=set_buffered}
 C {lab_pin.sym} 2120 1500 0 1 {name=l316 lab=VDDD}
 T {VREFN when stepped} 2210 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1500 0 0 {name=MPN1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -496,7 +496,7 @@ T {parallel pull-up} 2410 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1590 0 0 {name=MNN1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1560 0 1 {name=l321 lab=refnb1}
 C {lab_pin.sym} 2120 1620 0 1 {name=l322 lab=refnb1_stack1}
-C {lab_pin.sym} 2080 1590 0 0 {name=l323 lab=set}
+C {lab_pin.sym} 2080 1590 0 0 {name=l323 lab=set_buffered}
 C {lab_pin.sym} 2120 1590 0 1 {name=l324 lab=VSS}
 T {series stack, widened} 2210 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1590 0 0 {name=MNN1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -527,7 +527,7 @@ C {lab_pin.sym} 3100 30 0 1 {name=l340 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MNS0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 1 {name=l341 lab=VIN}
 C {lab_pin.sym} 2820 230 0 1 {name=l342 lab=bot0}
-C {lab_pin.sym} 2780 200 0 0 {name=l343 lab=sample}
+C {lab_pin.sym} 2780 200 0 0 {name=l343 lab=sample_buffered}
 C {lab_pin.sym} 2820 200 0 1 {name=l344 lab=VSS}
 T {0.3 um a unit, 0.35-0.85 V} 2910 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 290 0 0 {name=MPS0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -539,7 +539,7 @@ T {NMOS width, L 0.3 um} 2910 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MNK0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l349 lab=bot0}
 C {lab_pin.sym} 2820 430 0 1 {name=l350 lab=VCM}
-C {lab_pin.sym} 2780 400 0 0 {name=l351 lab=park}
+C {lab_pin.sym} 2780 400 0 0 {name=l351 lab=park_buffered}
 C {lab_pin.sym} 2820 400 0 1 {name=l352 lab=VSS}
 T {0.3 um a unit, long L for VT} 2910 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 490 0 0 {name=MPK0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -553,13 +553,13 @@ C {lab_pin.sym} 2820 570 0 1 {name=l357 lab=VREFP}
 C {lab_pin.sym} 2820 630 0 1 {name=l358 lab=bot0}
 C {lab_pin.sym} 2780 600 0 0 {name=l359 lab=refpb0}
 C {lab_pin.sym} 2820 600 0 1 {name=l360 lab=VDDD}
-T {0.15 um a unit, tau 0.35 ns} 2910 590 0 0 0.2 0.2 {}
+T {0.15 um a unit, tau 0.2 ns at ss_cold} 2910 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 710 0 0 {name=MR0N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 680 0 1 {name=l361 lab=bot0}
 C {lab_pin.sym} 2820 740 0 1 {name=l362 lab=VREFN}
 C {lab_pin.sym} 2780 710 0 0 {name=l363 lab=refn0}
 C {lab_pin.sym} 2820 710 0 1 {name=l364 lab=VSS}
-T {0.15 um a unit, tau 0.35 ns} 2910 700 0 0 0.2 0.2 {}
+T {0.15 um a unit, tau 0.25 ns at ss_cold} 2910 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=MPD0A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 1 {name=l365 lab=VDDD}
 C {lab_pin.sym} 2820 930 0 1 {name=l366 lab=dnb0}
@@ -587,7 +587,7 @@ T {pull-down, half PMOS} 2910 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=MPP0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1270 0 1 {name=l381 lab=VDDD}
 C {lab_pin.sym} 2820 1330 0 1 {name=l382 lab=refpb0}
-C {lab_pin.sym} 2780 1300 0 0 {name=l383 lab=set}
+C {lab_pin.sym} 2780 1300 0 0 {name=l383 lab=set_buffered}
 C {lab_pin.sym} 2820 1300 0 1 {name=l384 lab=VDDD}
 T {VREFP unless stepped} 2910 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1300 0 0 {name=MPP0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -599,7 +599,7 @@ T {parallel pull-up} 3110 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1390 0 0 {name=MNP0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1360 0 1 {name=l389 lab=refpb0}
 C {lab_pin.sym} 2820 1420 0 1 {name=l390 lab=refpb0_stack1}
-C {lab_pin.sym} 2780 1390 0 0 {name=l391 lab=set}
+C {lab_pin.sym} 2780 1390 0 0 {name=l391 lab=set_buffered}
 C {lab_pin.sym} 2820 1390 0 1 {name=l392 lab=VSS}
 T {series stack, widened} 2910 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1390 0 0 {name=MNP0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -611,7 +611,7 @@ T {series stack, widened} 3110 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=MPN0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1470 0 1 {name=l397 lab=VDDD}
 C {lab_pin.sym} 2820 1530 0 1 {name=l398 lab=refnb0}
-C {lab_pin.sym} 2780 1500 0 0 {name=l399 lab=set}
+C {lab_pin.sym} 2780 1500 0 0 {name=l399 lab=set_buffered}
 C {lab_pin.sym} 2820 1500 0 1 {name=l400 lab=VDDD}
 T {VREFN when stepped} 2910 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=MPN0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -623,7 +623,7 @@ T {parallel pull-up} 3110 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1590 0 0 {name=MNN0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1560 0 1 {name=l405 lab=refnb0}
 C {lab_pin.sym} 2820 1620 0 1 {name=l406 lab=refnb0_stack1}
-C {lab_pin.sym} 2780 1590 0 0 {name=l407 lab=set}
+C {lab_pin.sym} 2780 1590 0 0 {name=l407 lab=set_buffered}
 C {lab_pin.sym} 2820 1590 0 1 {name=l408 lab=VSS}
 T {series stack, widened} 2910 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1590 0 0 {name=MNN0b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -654,7 +654,7 @@ C {lab_pin.sym} 3800 30 0 1 {name=l424 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 200 0 0 {name=MNSD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 1 {name=l425 lab=VIN}
 C {lab_pin.sym} 3520 230 0 1 {name=l426 lab=botd}
-C {lab_pin.sym} 3480 200 0 0 {name=l427 lab=sample}
+C {lab_pin.sym} 3480 200 0 0 {name=l427 lab=sample_buffered}
 C {lab_pin.sym} 3520 200 0 1 {name=l428 lab=VSS}
 T {0.3 um a unit, 0.35-0.85 V} 3610 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 290 0 0 {name=MPSD l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -666,7 +666,7 @@ T {NMOS width, L 0.3 um} 3610 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 400 0 0 {name=MNKD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 370 0 1 {name=l433 lab=botd}
 C {lab_pin.sym} 3520 430 0 1 {name=l434 lab=VCM}
-C {lab_pin.sym} 3480 400 0 0 {name=l435 lab=park}
+C {lab_pin.sym} 3480 400 0 0 {name=l435 lab=park_buffered}
 C {lab_pin.sym} 3520 400 0 1 {name=l436 lab=VSS}
 T {0.3 um a unit, long L for VT} 3610 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 490 0 0 {name=MPKD l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -689,7 +689,7 @@ T {top-plate route} 4590 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=MNT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l447 lab=TOP}
 C {lab_pin.sym} 4220 230 0 1 {name=l448 lab=VCM}
-C {lab_pin.sym} 4180 200 0 0 {name=l449 lab=tops}
+C {lab_pin.sym} 4180 200 0 0 {name=l449 lab=tops_buffered}
 C {lab_pin.sym} 4220 200 0 1 {name=l450 lab=VSS}
 T {5 kohm at ss_cold, long L} 4310 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 290 0 0 {name=MPT l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -712,12 +712,12 @@ C {lab_pin.sym} 4220 690 0 1 {name=l462 lab=VSS}
 T {pull-down, half PMOS} 4310 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 800 0 0 {name=MPTOPSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 770 0 1 {name=l463 lab=VDDD}
-C {lab_pin.sym} 4220 830 0 1 {name=l464 lab=tops}
+C {lab_pin.sym} 4220 830 0 1 {name=l464 lab=tops_buffered}
 C {lab_pin.sym} 4180 800 0 0 {name=l465 lab=topsb}
 C {lab_pin.sym} 4220 800 0 1 {name=l466 lab=VDDD}
 T {twice NMOS, even edges} 4310 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 890 0 0 {name=MNTOPSB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 860 0 1 {name=l467 lab=tops}
+C {lab_pin.sym} 4220 860 0 1 {name=l467 lab=tops_buffered}
 C {lab_pin.sym} 4220 920 0 1 {name=l468 lab=VSS}
 C {lab_pin.sym} 4180 890 0 0 {name=l469 lab=topsb}
 C {lab_pin.sym} 4220 890 0 1 {name=l470 lab=VSS}
@@ -736,12 +736,12 @@ C {lab_pin.sym} 4220 1090 0 1 {name=l478 lab=VSS}
 T {pull-down, half PMOS} 4310 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPSAMPLEB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1170 0 1 {name=l479 lab=VDDD}
-C {lab_pin.sym} 4220 1230 0 1 {name=l480 lab=sample}
+C {lab_pin.sym} 4220 1230 0 1 {name=l480 lab=sample_buffered}
 C {lab_pin.sym} 4180 1200 0 0 {name=l481 lab=sampleb}
 C {lab_pin.sym} 4220 1200 0 1 {name=l482 lab=VDDD}
 T {drives every group} 4310 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1290 0 0 {name=MNSAMPLEB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1260 0 1 {name=l483 lab=sample}
+C {lab_pin.sym} 4220 1260 0 1 {name=l483 lab=sample_buffered}
 C {lab_pin.sym} 4220 1320 0 1 {name=l484 lab=VSS}
 C {lab_pin.sym} 4180 1290 0 0 {name=l485 lab=sampleb}
 C {lab_pin.sym} 4220 1290 0 1 {name=l486 lab=VSS}
@@ -760,12 +760,12 @@ C {lab_pin.sym} 4220 1490 0 1 {name=l494 lab=VSS}
 T {pull-down, half PMOS} 4310 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1600 0 0 {name=MPPARKB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1570 0 1 {name=l495 lab=VDDD}
-C {lab_pin.sym} 4220 1630 0 1 {name=l496 lab=park}
+C {lab_pin.sym} 4220 1630 0 1 {name=l496 lab=park_buffered}
 C {lab_pin.sym} 4180 1600 0 0 {name=l497 lab=parkb}
 C {lab_pin.sym} 4220 1600 0 1 {name=l498 lab=VDDD}
 T {twice NMOS, even edges} 4310 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1690 0 0 {name=MNPARKB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1660 0 1 {name=l499 lab=park}
+C {lab_pin.sym} 4220 1660 0 1 {name=l499 lab=park_buffered}
 C {lab_pin.sym} 4220 1720 0 1 {name=l500 lab=VSS}
 C {lab_pin.sym} 4180 1690 0 0 {name=l501 lab=parkb}
 C {lab_pin.sym} 4220 1690 0 1 {name=l502 lab=VSS}
@@ -784,12 +784,12 @@ C {lab_pin.sym} 4220 1890 0 1 {name=l510 lab=VSS}
 T {pull-down, half PMOS} 4310 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2000 0 0 {name=MPSETB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1970 0 1 {name=l511 lab=VDDD}
-C {lab_pin.sym} 4220 2030 0 1 {name=l512 lab=set}
+C {lab_pin.sym} 4220 2030 0 1 {name=l512 lab=set_buffered}
 C {lab_pin.sym} 4180 2000 0 0 {name=l513 lab=setb}
 C {lab_pin.sym} 4220 2000 0 1 {name=l514 lab=VDDD}
 T {twice NMOS, even edges} 4310 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2090 0 0 {name=MNSETB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 2060 0 1 {name=l515 lab=set}
+C {lab_pin.sym} 4220 2060 0 1 {name=l515 lab=set_buffered}
 C {lab_pin.sym} 4220 2120 0 1 {name=l516 lab=VSS}
 C {lab_pin.sym} 4180 2090 0 0 {name=l517 lab=setb}
 C {lab_pin.sym} 4220 2090 0 1 {name=l518 lab=VSS}
