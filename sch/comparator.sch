@@ -21,7 +21,7 @@ C {lab_pin.sym} 200 -60 0 0 {name=l1 lab=PD}
 C {lab_pin.sym} 240 -90 2 1 {name=l2 lab=VDDA}
 C {lab_pin.sym} 240 -30 2 1 {name=l3 lab=PDB}
 C {lab_pin.sym} 240 -60 2 1 {name=l4 lab=VDDA}
-T {minimum inverter} 280 -70 0 0 0.2 0.2 {}
+T {PD is static, small inverter} 280 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 40 0 0 {name=MPDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 40 0 0 {name=l5 lab=PD}
 C {lab_pin.sym} 240 10 2 1 {name=l6 lab=PDB}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 460 -60 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 500 -90 2 1 {name=l10 lab=VDDA}
 C {lab_pin.sym} 500 -30 2 1 {name=l11 lab=CKN}
 C {lab_pin.sym} 500 -60 2 1 {name=l12 lab=VDDA}
-T {small gate for the bridge} 540 -70 0 0 0.2 0.2 {}
+T {NAND with PDB, light CLK load} 540 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 40 0 0 {name=MCKP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 40 0 0 {name=l13 lab=PDB}
 C {lab_pin.sym} 500 10 2 1 {name=l14 lab=VDDA}
@@ -105,7 +105,7 @@ T {PD footer, minimum L} 1220 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 60 0 0 {name=CI1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 30 2 1 {name=l61 lab=DP}
 C {lab_pin.sym} 1440 90 2 1 {name=l62 lab=VSS}
-T {30 fF sets the integration time} 1480 50 0 0 0.2 0.2 {}
+T {30 fF of DP's 50 fF, slows integration} 1480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 180 0 0 {name=CI2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 150 2 1 {name=l63 lab=DN}
 C {lab_pin.sym} 1440 210 2 1 {name=l64 lab=VSS}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1700 280 0 0 {name=l85 lab=RN}
 C {lab_pin.sym} 1740 250 2 1 {name=l86 lab=SP}
 C {lab_pin.sym} 1740 310 2 1 {name=l87 lab=RP}
 C {lab_pin.sym} 1740 280 2 1 {name=l88 lab=VDDA}
-T {cross-coupled, short for speed} 1780 270 0 0 0.2 0.2 {}
+T {regenerates in 0.3 ns at tt} 1780 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 280 0 0 {name=M6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 280 0 0 {name=l89 lab=RP}
 C {lab_pin.sym} 2020 250 2 1 {name=l90 lab=SN}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 2260 160 0 0 {name=l101 lab=CKN}
 C {lab_pin.sym} 2300 130 2 1 {name=l102 lab=SP}
 C {lab_pin.sym} 2300 190 2 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 2300 160 2 1 {name=l104 lab=VSS}
-T {reset to VSS, minimum} 2340 150 0 0 0.2 0.2 {}
+T {reset to VSS in 1 ns, minimum L} 2340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 260 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 260 0 0 {name=l105 lab=CKN}
 C {lab_pin.sym} 2300 230 2 1 {name=l106 lab=SN}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1000 740 0 0 {name=l169 lab=SETP}
 C {lab_pin.sym} 1040 710 2 1 {name=l170 lab=VDDA}
 C {lab_pin.sym} 1040 770 2 1 {name=l171 lab=OUTP}
 C {lab_pin.sym} 1040 740 2 1 {name=l172 lab=VDDA}
-T {minimum NAND} 1080 730 0 0 0.2 0.2 {}
+T {small NAND, 0.3 ns to OUTP at tt} 1080 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 840 0 0 {name=MLP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 840 0 0 {name=l173 lab=OUTN}
 C {lab_pin.sym} 1040 810 2 1 {name=l174 lab=VDDA}

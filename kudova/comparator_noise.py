@@ -1,0 +1,79 @@
+# =============================================================================
+# comparator_noise.py   Noise estimate of a dynamic preamplifier
+# =============================================================================
+
+import numpy as np
+
+from kudova.measure import MeasureError, _array
+
+
+def integration_window(time, clock, split, vdd, threshold=0.05):
+    """From the clock's first rise through half the supply until the latch
+    outputs first differ by the threshold."""
+    time = _array(time, "time")
+    clock = _array(clock, "clock")
+    split = np.abs(_array(split, "split"))
+    if not len(time) == len(clock) == len(split):
+        raise MeasureError("the waveforms differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    rises = np.nonzero(clock > vdd / 2)[0]
+    if not len(rises) or rises[0] == 0:
+        raise MeasureError("the clock does not rise in the record")
+    edge = np.interp(vdd / 2, clock[rises[0] - 1:rises[0] + 1], time[rises[0] - 1:rises[0] + 1])
+    fires = np.nonzero((split > threshold) & (time > edge))[0]
+    if not len(fires):
+        raise MeasureError("the latch never decides")
+    return float(edge), float(time[fires[0]])
+
+
+def effective_density(frequency, density, window):
+    """A voltage noise density (V/sqrt(Hz)) weighted by an integration window
+    of the given length, as the white density (V^2/Hz) that gives the same
+    variance: 2 T times the integral of S(f) sinc^2(pi f T)."""
+    frequency = _array(frequency, "frequency")
+    density = _array(density, "density")
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise MeasureError("frequency and density differ in length or are too short")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    if window <= 0:
+        raise MeasureError("the integration window is not positive")
+    weight = np.sinc(frequency * window) ** 2
+    return float(2 * window * np.trapezoid(density**2 * weight, frequency))
+
+
+def path_noise(time, level, held, gm, density):
+    """Input-referred rms noise of a preamplifier that integrates its pair's
+    noise current on its outputs while they fall along a path. The pair's gm
+    and the effective input-referred density are known at held levels, and
+    the path gives the level at each time of the window."""
+    time = _array(time, "time")
+    level = _array(level, "level")
+    held = _array(held, "held levels")
+    gm = _array(gm, "gm")
+    density = _array(density, "density")
+    if len(time) != len(level) or len(time) < 2:
+        raise MeasureError("time and level differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    if not len(held) == len(gm) == len(density) or len(held) < 2:
+        raise MeasureError("held levels, gm and density differ in length or are too few")
+    if np.any(gm <= 0) or np.any(density < 0):
+        raise MeasureError("gm must be positive and density not negative")
+    order = np.argsort(held)
+    held, gm, density = held[order], gm[order], density[order]
+    if np.any(np.diff(held) <= 0):
+        raise MeasureError("a held level repeats")
+    if level.min() < held[0] or level.max() > held[-1]:
+        raise MeasureError("the path leaves the held levels")
+
+    # Signal charge grows with the integral of gm, and the noise charge's
+    # variance with the integral of gm^2 S / 2 for a one-sided density S.
+    gm_path = np.interp(level, held, gm)
+    density_path = np.interp(level, held, density)
+    signal = np.trapezoid(gm_path, time)
+    variance = np.trapezoid(gm_path**2 * density_path, time) / 2
+    return float(np.sqrt(variance) / signal)
