@@ -2,13 +2,14 @@
 # Makefile   Netlists, co-simulation libraries and tests
 # ==============================================================================
 
-LEAVES  := bootstrap s1_dac comparator residue_amp s2_dac bias ref_decap
+LEAVES  := bootstrap s1_dac comparator ra_core ra_switch s2_dac bias ref_decap
+PARENTS := residue_amp
 PYTHON  ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists cosim test sine clean
+.PHONY: all netlists cosim test sine clean recorded mismatch crossings wake-phases switches
 
 all: netlists cosim
 
@@ -16,7 +17,7 @@ all: netlists cosim
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(LEAVES:%=build/%.spice) build/kudova.spice
+netlists: $(LEAVES:%=build/%.spice) $(PARENTS:%=build/%.spice) build/kudova.spice
 
 # xschem writes a bus port of the top cell as one comma-joined word.
 build/%.spice: sch/%.sch $(wildcard sch/*.sym) | build/.home
@@ -25,17 +26,27 @@ build/%.spice: sch/%.sch $(wildcard sch/*.sym) | build/.home
 	@grep -q '^\*\*\.subckt' $@ || { echo "no subcircuit in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
-# The top level keeps only its own subcircuit, uncommented, since every bench
-# takes the leaves from the sign-off netlist.
-# xschem exits with 10 here although the netlist is whole (the comparators'
-# OUTN nets have one pin each), so the netlist itself is checked instead.
-build/kudova.spice: sch/kudova.sch $(LEAVES:%=sch/%.sch) $(wildcard sch/*.sym) | build/.home
+# A level above the leaves keeps only its own subcircuit, uncommented, since
+# every bench takes the leaves from the sign-off netlist. The top level
+# carries the residue amplifier's own level too.
+# xschem exits with 10 on the top level although the netlist is whole (the
+# comparators' OUTN nets have one pin each), so the netlist itself is checked.
+build/residue_amp.spice: sch/residue_amp.sch sch/ra_core.sch sch/ra_switch.sch $(wildcard sch/*.sym) | build/.home
+	rm -f build/top/residue_amp.spice
+	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $<
+	@grep -q '^\*\*\.ends' build/top/residue_amp.spice || { echo "build/top/residue_amp.spice is cut short"; exit 1; }
+	@! grep -q 'IS MISSING' build/top/residue_amp.spice || { grep 'IS MISSING' build/top/residue_amp.spice; exit 1; }
+	sed -n '/^\*\*\.subckt residue_amp /,/^\*\*\.ends/p' build/top/residue_amp.spice \
+	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends residue_amp/' > $@
+
+build/kudova.spice: sch/kudova.sch build/residue_amp.spice $(LEAVES:%=sch/%.sch) $(wildcard sch/*.sym) | build/.home
 	rm -f build/top/kudova.spice
 	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $< || test $$? -eq 10
 	@grep -q '^\*\*\.ends' build/top/kudova.spice || { echo "build/top/kudova.spice is cut short"; exit 1; }
-	sed -n '/^\*\*\.subckt kudova/,/^\*\*\.ends/p' build/top/kudova.spice \
-	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends kudova/' > $@
 	@! grep -q 'IS MISSING' build/top/kudova.spice || { grep 'IS MISSING' build/top/kudova.spice; exit 1; }
+	sed -n '/^\*\*\.subckt kudova /,/^\*\*\.ends/p' build/top/kudova.spice \
+	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends kudova/' > $@
+	cat build/residue_amp.spice >> $@
 
 # ------------------------------------------------------------------------------
 # Co-simulated logic
@@ -72,5 +83,56 @@ test:
 sine: all
 	signoff sim signoff/kudova.toml sine --corner tt
 
+# ------------------------------------------------------------------------------
+# Recorded runs, too long for CI
+# ------------------------------------------------------------------------------
+# Each leaves its figures in build/recorded/NAME/spec/table.md and values.csv.
+
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs
+BLOCKS    := residue loop amp_offset offset offset2 range2 comparator_noise stress switches sleep
+
+recorded: mismatch crossings wake-phases switches
+
+# signoff sim exits with 1 while model_agreement has no figure, so each run is
+# let through and its table read.
+mismatch: all
+	-signoff sim signoff/recorded/mismatch.toml converter --corner tt --samples 4 --out build/recorded/mismatch_tt
+	-signoff sim signoff/recorded/mismatch.toml converter --corner ss_cold --samples 2 --out build/recorded/mismatch_ss_cold
+
+crossings: all
+	signoff sim signoff/recorded/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --samples 0 --out build/recorded/crossings
+
+wake-phases: all
+	signoff sim signoff/kudova.toml wakeup --corner tt --at pdfall=200n,207.8125n,215.625n,223.4375n --out build/recorded/wake_phases
+
+# The amplifier's switches are read from device parameters, which need the
+# schematic's device names.
+switches: all
+	signoff sim signoff/kudova.toml switches --corner ss_cold,tt,ss_hot,ff_hot --out build/recorded/switches
+	signoff sim signoff/kudova.toml amp_switches --corner ss_cold,tt,ss_hot,ff_hot --schematic --out build/recorded/amp_switches
+
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn residue amplifier core
+# ------------------------------------------------------------------------------
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/ra_core.gds
+
+.PHONY: layouts
+
+all: layouts
+
+layouts: $(LAYOUTS)
+
+# Magic exits with 0 even when the script stops on an error, and then writes
+# no GDS, so the file itself is checked.
+build/ra_core.gds: layout/ra_core.tcl | build/.home
+	rm -f $@
+	HOME=$(CURDIR)/build/.home $(MAGIC) layout/ra_core.tcl < /dev/null > build/ra_core.log 2>&1
+	@test -s $@ || { tail -20 build/ra_core.log; exit 1; }
+
+doc/ra_core_layout.png: build/ra_core.gds layout/ra_core_png.py
+	klayout -zz -r layout/ra_core_png.py -rd gds=$< -rd png=$@

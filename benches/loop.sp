@@ -1,6 +1,8 @@
 * ==============================================================================
-* loop.sp   Residue amplifier loop gain in amplify configuration
+* loop.sp   Residue amplifier loop gains and margins
 * ==============================================================================
+
+.include ../build/residue_amp.spice
 
 .param vdd=1.2 vddd=1.2
 
@@ -47,7 +49,24 @@ VDN2   dn2      0      0
 * ------------------------------------------------------------------------------
 * Amplifier and its loads
 * ------------------------------------------------------------------------------
-XAMP vdda 0 inp inn outp outn vcm vbn vbp vbpc hold rst amp refresh pd residue_amp
+* The two leaves are wired here as in residue_amp, except that the offset
+* nulling loop is broken between the switches and the nulling gates: DC
+* through 1 Mohm, AC from its own source through 1 uF. The switch side keeps
+* a replica of the gate capacitor.
+XCORE   vdda 0 xp xn outp outn fp fn azp azn ctrl rap ran rbp rbn vbn vbp vbpc pdn pdp ra_core
+XSWITCH vdda 0 inp inn xp xn outp outn fp fn azsp azsn ctrl rap ran rbp rbn vcm pdn pdp vbn hold rst amp
++ refresh pd ra_switch
+XCZP    azsp 0 cap_cmim w=10e-6 l=10e-6 m=1
+XCZN    azsn 0 cap_cmim w=10e-6 l=10e-6 m=1
+RBZP    azsp azp 1meg
+RBZN    azsn azn 1meg
+CBZP    azp  azacp 1u
+CBZN    azn  azacn 1u
+VAZP    azacp 0 dc 0 ac 0
+VAZN    azacn 0 dc 0 ac 0
+* the switch side has no other DC path while the nulling switches are open
+RZDP    azsp vcm 10meg
+RZDN    azsn vcm 10meg
 
 * Stage 1 holds code 16 with its input switches open, stage 2 samples on its
 * bottom plates, as during amplification.
@@ -55,16 +74,23 @@ XS1P   vddd 0 vinp vg inp vrefp1 vrefn1 vcm tops1 up dn dn dn dn dn up up up up 
 XS1N   vddd 0 vinn vg inn vrefp1 vrefn1 vcm tops1 dn up up up up up dn dn dn dn hold1 s1_dac
 XS2P   vddd 0 outp top2p vrefp vrefn vcm tops2 sample2 set2 park2 dn2 dn2 dn2 dn2 dn2 s2_dac
 XS2N   vddd 0 outn top2n vrefp vrefn vcm tops2 sample2 set2 park2 dn2 dn2 dn2 dn2 dn2 s2_dac
-* comparator input and top-plate wiring
-XCTP   inp   0      cparasitic C=50f
-XCTN   inn   0      cparasitic C=50f
+* comparators with their clocks parked, and the top level's wire loads
+VCKPARK ckpark 0    0
+XCMP1  vdda 0 inn inp ckpark pd cmp1p cmp1n comparator
+XCMP2  vdda 0 top2n top2p ckpark pd cmp2p cmp2n comparator
+XCW1   inp   0      cparasitic C=25f
+XCW2   inn   0      cparasitic C=25f
+XCW3   outp  0      cparasitic C=20f
+XCW4   outn  0      cparasitic C=20f
+XCW5   top2p 0      cparasitic C=10f
+XCW6   top2n 0      cparasitic C=10f
 
 * ------------------------------------------------------------------------------
 * Injection sources, zero except in their own run
 * ------------------------------------------------------------------------------
 IOP    0        outp   dc 0 ac 0
 ION    0        outn   dc 0 ac 0
-ICT    0        xamp.ctrl dc 0 ac 0
+ICT    0        ctrl   dc 0 ac 0
 
 * The OTA inputs and the CMFB control node hold only capacitor charge in this
 * phase, so each gets a 10 Mohm path to the level that the switched circuit
@@ -78,9 +104,12 @@ EDCN   dcn      0      vol='v(vcm) - 0.5*(v(outp)-v(outn))'
 RDCP   dcp      inp    10meg
 RDCN   dcn      inn    10meg
 ECTL   ctldc    0      vol='v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcm)'
-RDCC   ctldc    xamp.ctrl 10meg
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.6 v(inn)=0.6 v(xamp.o1p)=0.6 v(xamp.o1n)=0.6
-+ v(xamp.ctrl)=0.45 v(xamp.vbpl)=0.55 v(xamp.tail)=0.25
+RDCC   ctldc    ctrl   10meg
+* The stage-1 input-switch wells start at VCM, where the hold parks them,
+* because the operating point at ss_cold can stall in their isolation diodes.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.6 v(inn)=0.6 v(xcore.o1p)=0.75 v(xcore.o1n)=0.75
++ v(ctrl)=0.45 v(xcore.vbpl)=0.55 v(xcore.tail)=0.25 v(azp)=0.6 v(azn)=0.6 v(azsp)=0.6 v(azsn)=0.6
++ v(xs1p.wi)=0.6 v(xs1n.wi)=0.6
 
 .control
 set num_threads=1
@@ -96,7 +125,7 @@ alter vrefp1 acmag = 0.5
 alter vrefn1 acmag = 0.5
 alter vrefn1 acphase = 180
 ac dec 20 10 10g
-let gain = (v(outp) - v(outn)) / (v(xamp.xp) - v(xamp.xn))
+let gain = (v(outp) - v(outn)) / (v(xp) - v(xn))
 let gain_db = db(gain)
 meas ac a0_db find gain_db at=100
 echo "a0_db = $&a0_db"
@@ -106,7 +135,7 @@ alter iop acmag = 1u
 alter ion acmag = 1u
 alter ion acphase = 180
 ac dec 20 10 10g
-let loopd = -ac1.gain * (v(xamp.xp) - v(xamp.xn)) / (v(outp) - v(outn))
+let loopd = -ac1.gain * (v(xp) - v(xn)) / (v(outp) - v(outn))
 let loopd_re = real(loopd)
 let loopd_im = imag(loopd)
 wrdata loop_differential.txt loopd_re loopd_im
@@ -116,15 +145,32 @@ wrdata loop_differential.txt loopd_re loopd_im
 * ------------------------------------------------------------------------------
 alter ion acphase = 0
 ac dec 20 10 10g
-let sense = v(xamp.ctrl) / (0.5 * (v(outp) + v(outn)))
+let sense = v(ctrl) / (0.5 * (v(outp) + v(outn)))
 alter iop acmag = 0
 alter ion acmag = 0
 alter ict acmag = 1u
 ac dec 20 10 10g
-let loopc = -ac3.sense * 0.5 * (v(outp) + v(outn)) / v(xamp.ctrl)
+let loopc = -ac3.sense * 0.5 * (v(outp) + v(outn)) / v(ctrl)
 let loopc_re = real(loopc)
 let loopc_im = imag(loopc)
 wrdata loop_common.txt loopc_re loopc_im
+
+* ------------------------------------------------------------------------------
+* Offset nulling loop in reset, broken at the nulling gates
+* ------------------------------------------------------------------------------
+alter ict acmag = 0
+let supply = @vddd[dc]
+alter vamp dc = 0
+alter vhold dc = $&supply
+alter vrst dc = $&supply
+alter vazp acmag = 0.5
+alter vazn acmag = 0.5
+alter vazn acphase = 180
+ac dec 20 10 10g
+let loopz = -(v(azsp) - v(azsn)) / (v(azp) - v(azn))
+let loopz_re = real(loopz)
+let loopz_im = imag(loopz)
+wrdata loop_nulling.txt loopz_re loopz_im
 
 .endc
 

@@ -11,7 +11,7 @@ from kudova import measure, post  # noqa: E402
 
 
 def main():
-    for name, prefix in (("loop_differential.txt", ""), ("loop_common.txt", "cm_")):
+    for name, prefix in (("loop_differential.txt", ""), ("loop_common.txt", "cm_"), ("loop_nulling.txt", "nulling_")):
         data = post.read_columns(post.folder() / name, 4)
         frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 3]
         crossing, margin = measure.phase_margin(frequency, gain)

@@ -1,0 +1,71 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -120 -20 120 -20 120 620 -120 620 -120 -20 {}
+T {@symname} -60 -50 0 0 0.3 0.3 {}
+T {@name} -60 -80 0 0 0.3 0.3 {}
+L 4 120 20 140 20 {}
+T {VDDA} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=VDDA dir=inout}
+L 4 120 60 140 60 {}
+T {VSS} 115 54 0 1 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=VSS dir=inout}
+L 4 120 100 140 100 {}
+T {XP} 115 94 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=XP dir=inout}
+L 4 120 140 140 140 {}
+T {XN} 115 134 0 1 0.2 0.2 {}
+B 5 137.5 137.5 142.5 142.5 {name=XN dir=inout}
+L 4 120 180 140 180 {}
+T {OUTP} 115 174 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=OUTP dir=out}
+L 4 120 220 140 220 {}
+T {OUTN} 115 214 0 1 0.2 0.2 {}
+B 5 137.5 217.5 142.5 222.5 {name=OUTN dir=out}
+L 4 120 260 140 260 {}
+T {FP} 115 254 0 1 0.2 0.2 {}
+B 5 137.5 257.5 142.5 262.5 {name=FP dir=inout}
+L 4 120 300 140 300 {}
+T {FN} 115 294 0 1 0.2 0.2 {}
+B 5 137.5 297.5 142.5 302.5 {name=FN dir=inout}
+L 4 120 340 140 340 {}
+T {AZP} 115 334 0 1 0.2 0.2 {}
+B 5 137.5 337.5 142.5 342.5 {name=AZP dir=inout}
+L 4 120 380 140 380 {}
+T {AZN} 115 374 0 1 0.2 0.2 {}
+B 5 137.5 377.5 142.5 382.5 {name=AZN dir=inout}
+L 4 120 420 140 420 {}
+T {CTRL} 115 414 0 1 0.2 0.2 {}
+B 5 137.5 417.5 142.5 422.5 {name=CTRL dir=inout}
+L 4 120 460 140 460 {}
+T {RAP} 115 454 0 1 0.2 0.2 {}
+B 5 137.5 457.5 142.5 462.5 {name=RAP dir=inout}
+L 4 120 500 140 500 {}
+T {RAN} 115 494 0 1 0.2 0.2 {}
+B 5 137.5 497.5 142.5 502.5 {name=RAN dir=inout}
+L 4 120 540 140 540 {}
+T {RBP} 115 534 0 1 0.2 0.2 {}
+B 5 137.5 537.5 142.5 542.5 {name=RBP dir=inout}
+L 4 120 580 140 580 {}
+T {RBN} 115 574 0 1 0.2 0.2 {}
+B 5 137.5 577.5 142.5 582.5 {name=RBN dir=inout}
+L 4 -140 20 -120 20 {}
+T {VBN} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=VBN dir=in}
+L 4 -140 60 -120 60 {}
+T {VBP} -115 54 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=VBP dir=in}
+L 4 -140 100 -120 100 {}
+T {VBPC} -115 94 0 0 0.2 0.2 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=VBPC dir=in}
+L 4 -140 140 -120 140 {}
+T {PDN} -115 134 0 0 0.2 0.2 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=PDN dir=in}
+L 4 -140 180 -120 180 {}
+T {PDP} -115 174 0 0 0.2 0.2 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=PDP dir=in}
