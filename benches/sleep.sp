@@ -9,6 +9,13 @@ vinp inp_source 0 0.6
 vinn inn_source 0 0.6
 vpd pd 0 {vddd}
 
+* At the operating point the co-simulated logic has not run, so its controls
+* are 0 and the input-switch wells and top plates of stage 1 float. They start
+* at VCM, and the bootstraps' boost plates at VSS, because the operating point at
+* -40 C can stall in the isolation diodes.
+.nodeset v(xdut.xdac1p.wi)=0.6 v(xdut.xdac1n.wi)=0.6 v(xdut.top1p)=0.6 v(xdut.top1n)=0.6
++ v(xdut.xbootp.b)=0 v(xdut.xbootn.b)=0
+
 .tran 1n 3u 0 10n
 .control
 save i(vdda) i(vddd)

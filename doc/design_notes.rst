@@ -117,6 +117,137 @@ The record is now eight segments of four codes, 2.9 us each.
 time steps. The sign-off configuration sets ngspice's ``xtrtol`` back to the
 analog default of 7 for every run.
 
+**CI ran 49 minutes with the second configuration and the new benches.** The
+whole-converter runs were held to a 0.2 ns step, which bound most of their
+7,400 steps a microsecond. At 0.5 ns a converter segment at tt takes 42 % less
+CPU time, its eight codes are unchanged, and one code of the 32-code sine record
+moves by 1 LSB (61.6 to 61.0 dB). The residue decks step at 0.5 ns (1 ns for
+the offset bench), which moves the residue error by under 0.01 mV. The two
+configurations run side by side in CI.
+
+1.7 Mismatch and the offset nulling loop
+---------------------------------------
+
+**Every code of a mismatch sample moved together, by up to 3.5 LSB.** A shift
+common to all eight codes is an offset after the redundancy, and the residue
+amplifier's was 1.35 mV sigma at DC (30 samples of an operating point), set by
+its input pair. The amplifier now nulls its offset during reset through an
+auxiliary pair (design review, section 4). On eight samples of a zero-residue
+frame the output error fell from 33 mV sigma to 2.9 mV sigma, and the
+``amp_offset`` bench reads 0.15 mV sigma at the converter input over 29
+samples.
+
+**Offset storage on the OTA inputs and Cf did not cancel the offset.** The
+first-stage top plates are sampled against VCM, so 84 % of the offset stays.
+The correction is held on a separate pair instead.
+
+**The output common mode rose by 20 mV with the nulling tail.** Its 6 uA had
+to come from the CMFB-steered loads. The fixed loads were widened to carry it.
+
+**The nulling loop's first measurement read a dead loop.** The break held the
+nulling gates through a 1 F capacitor, and the operating point, which had
+failed, fell back to a transient one in which that capacitor never charged.
+With DC paths for the floating first-stage top plates the operating point
+converges, and the break uses 1 MOhm and 1 uF.
+
+**The loop bench switched to the reset phase with its controls at zero.**
+``alter`` took the supply value from the AC plot, where every DC source is
+zero. It reads the source's DC value (``@vddd[dc]``) now.
+
+**The operating point of the residue decks failed on 4 of 30 mismatch
+samples.** In PD the top plates, the OTA inputs and Cf's output plates float,
+and the solver diverged. They are tied to VCM through 1 GOhm in the bench,
+which moves a residue by under 10 uV.
+
+1.8 Bootstrap stress
+--------------------
+
+**Every NMOS on VG had its bulk at VSS**, so it saw VIN + VDDA from gate to
+bulk, 2.11 V at ff_hot in the ``stress`` bench. Each of them now sits in an
+isolated well tied to the boost capacitor's plate B.
+
+**An input-switch well tied to VIN forward-biased the plate junctions by 0.5 V
+at 125 C**, and the input sagged by 100 mV when TOPS closed. A well pulled to
+VSS in the hold floated between frames and was kicked 24 mV below VSS. The
+well is switched, to VIN while sampling and to VCM in the hold.
+
+**VG lagged B by up to 1.2 V at ss_cold** when X was lifted first at turn-off,
+because the gate switch stayed on for inputs near 0.85 V. B is now brought
+down first, slowly, and X lifted afterwards. A capacitor on X with a weak
+pull-up let X lag B and stranded VG 1.18 V above it, so the pull-up was sized
+for X to follow B.
+
+**Charging VG from the boost capacitor pulled B 0.1 V below VSS at turn-on.**
+A strong pull-down on a delayed signal holds B, and X rises more slowly.
+
+**Floating nodes inside stacks went past the rails**, 1.42 V from drain to
+source in the pull-down stack of X. The stacks are single devices now.
+
+**Plain gates overshoot their rails by up to 3.7 mV at their edges**, through
+their own gate-drain capacitance, so the ``stress`` margin stays 2.2 to 3.7 mV
+below zero although every boosted pair is 77 mV or more inside VDDA. Node
+capacitors and sizing brought the overshoot down from 127 mV in the old cell.
+The row is listed as unmet.
+
+**The stress bench's operating point failed at ss_cold** with the top plates
+floating. TOPS is on during its lead-in.
+
+**Net names in the DACs met once case was ignored.** ngspice folds case, so the
+buffered ``tops`` and ``hold`` of s1_dac, and ``sample``, ``set``, ``park`` and
+``tops`` of s2_dac, were the same nets as the ports, and each buffer's second
+inverter drove its own input. A port held at 0.6 V through 10 kOhm drew 1.9 uA.
+The buffered nets are named ``*_buffered`` now.
+
+1.9 Second-stage comparator
+---------------------------
+
+**A ramp bench on two s2_dac instances took 116 s of CPU a sample.** Every
+switch of both arrays is solved at each step. The comparator benches hold each
+top plate as the 32 unit capacitors and its wiring, 14 s a sample.
+
+**The first stage-2 ramp never crossed the offset.** The operating point set
+the floating top plates with the ramp already at its start. The bottom plates
+now move to the ramp's start after the operating point.
+
+**The held-level noise run stalled with its inductors of 1 GH**, and ``.noise``
+after the transient saved no data. The inductors are 1 uH in the transient and
+1 GH for ``.noise``, and the save list is cleared before it.
+
+**A noise estimate at one held level ran from 284 to 582 uV at ss_hot**,
+because the input pair leaves saturation during the integration. The estimate
+weighs each level by the time the integration spends there.
+
+1.10 Drawn residue amplifier core
+---------------------------------
+
+**The first device of a batch Magic run was never placed.** With the null
+display there is no box until one is set, so the layout script sets one as
+soon as the cell is loaded.
+
+**The kit's transistor generator fails DRC on Metal2.** Its strips end 0.105 to
+0.15 um from the gate bars at most widths, and 0.3 um devices fail M1.b and
+V1.b. Every transistor is generated on Metal1 only, with the script's own Via1
+and Metal2 straps.
+
+**LVS found no nulling resistor**, because Magic writes no EXTBlock over rppd.
+The layer is added as a mask hint of the top cell, given in Magic's internal
+units.
+
+**OUTN was shorted to CTRL** by a Metal5 strap from CSN to CC2 through the CTRL
+drop. The strap runs below it now.
+
+**Metal1 rails along the guard rings failed M1.e**, because a ring side merged
+with a rail runs 0.21 um from a gate bar. Each ring meets its rail through a
+0.3 um stub at a corner.
+
+**TopMetal2 over a MIM couples to its bottom plate.** A 2 x 2 um TopMetal2 pad
+over a feedback unit extracted 0.36 fF to its plate, so the inputs stay on
+TopMetal1.
+
+**The input spines ran beside the cascode drain spines**, putting 0.81 fF
+between XP and O1N. The O1 spines moved to the outer side of each column, and
+the coupling fell to 0.04 fF.
+
 2 Departures from the plan
 ==========================
 
@@ -130,13 +261,40 @@ to 8, and holds it low during amplification, when the refresh capacitors stand
 in parallel with the sense capacitors.
 
 **The loop bench takes the return ratio from two injections**, not from a
-series loop-break probe. The whole differential loop (OTA, Cf and its switch)
-lies inside residue_amp, with no port at which a probe could be inserted. The
-bench measures the gain from the OTA gates to the outputs with the first-stage
-references driven, then the feedback from the outputs to the gates with the
-outputs driven by a current, and multiplies them. The common-mode loop is taken
-the same way at the CMFB control node. The DC paths of the floating nodes are
-10 MOhm resistors fed by behavioural sources in the bench.
+series loop-break probe. The differential loop (OTA, Cf and its switch) was
+first wholly inside residue_amp. The bench measures the gain from the OTA gates
+to the outputs with the first-stage references driven, then the feedback from
+the outputs to the gates with the outputs driven by a current, and multiplies
+them. The common-mode loop is taken the same way at the CMFB control node. The
+DC paths of the floating nodes are 10 MOhm resistors fed by behavioural sources
+in the bench. The offset nulling loop crosses from ra_switch to ra_core at the
+nulling gates, and there the bench wires the two leaves itself and breaks the
+loop in series (1 MOhm for DC, 1 uF for the drive, a replica of the hold
+capacitor on the open side).
+
+**The residue amplifier nulls its own offset.** An auxiliary pair beside the
+input pair, with a gm of 7 % of the input pair's, has its gates tied to the
+outputs during HOLD and holds the result on two 150 fF capacitors through
+amplification. The plan's output short is removed, because the nulling loop
+needs the output as its error. The cell is split into the drawn core
+``ra_core`` and the schematic leaf ``ra_switch`` under ``residue_amp``, which
+the benches include. The design review, section 4, works the change through.
+
+**The second-stage comparator works from 0.56 to 1.07 V.** Set-and-down leaves
+the high plate at VCM + alpha (VREFP - VOUT) at the first comparison, about
+1.04 V at full-scale residue, where the plan put the range at 0.60 to 0.85 V.
+alpha is 0.90 (32 units of 10.56 fF against 39 fF on the top node), so one
+stage-2 step is 14.0 mV at the top plate. The ``range2`` bench finds that the
+comparator decides 1 mV right from 0.21 to 0.36 V up to at least 1.40 V at every
+corner. Its offset rises with the common mode, because the input pair leaves
+saturation before the latch fires: 2.01 mV sigma at 0.6 V and 2.56 mV at 1.08 V
+at tt (30 samples), and 3.7 mV at 1.08 V at ss_hot and ss_cold. A stage-2
+offset moves every code by its size over 14.0 mV, so 4 mV sigma shifts codes by
+0.86 LSB at 3 sigma.
+
+**The bootstraps have one off device on each sleep path**, the gate switch or
+the X pull-up, where the plan asks for two in series. A scratch run of one
+bootstrap at ff_hot read 128 nA in sleep against 98 nA for the old cell.
 
 **The comparator is a dynamic preamplifier in front of a StrongARM latch**,
 not a bare StrongARM, for the kickback failure of Section 1.4.
@@ -147,24 +305,198 @@ controls, for the output-width limit of Section 1.1.
 3 Open problems
 ===============
 
-The first cut leaves the problems below open. None of them moves a row of the
-specification in the last sign-off run.
+The problems below are open. None of them moves a row of the specification.
 
-**Bootstrap overstress at turn-off.** At ff_hot the bootstrap puts up to 1.57 V
-between the gate and drain of its input-to-plate switch for under 1 ns, and the
-node between its series PMOS is left about one threshold above VDDA.
+**Bootstrap gate overshoot.** Plain gates in the bootstrap overshoot their
+rails by up to 3.7 mV for at most 1.4 ns (more than 1 mV), so the
+``bootstrap_stress`` row misses its margin of zero by 2.2 to 3.7 mV. Every
+boosted pair is 77 mV or more inside VDDA.
 
-**Residue amplifier swing.** At full-scale residue the outputs reach 0.867 V at
-ss_cold and 0.334 V at ff_hot, outside the 0.35 to 0.85 V of the plan, because
-the output common mode still moves by about 20 mV across corners. At ff_hot the
-PMOS cascode of the first stage has only 0.09 V across it, and A0 at ss_hot is
-1.4 dB above the 75 dB budget.
+**Residue amplifier swing.** At full-scale residue the outputs reach 0.876 V at
+ss_cold and 0.340 V at ff_hot, outside the 0.35 to 0.85 V of the plan, because
+the output common mode still moves by about 20 mV across corners. A0 is 75.7 dB
+at ss_hot against the 75 dB budget, and 73.6 dB at ff_hot with a 1.08 V supply
+(crossing run).
 
-**Second-stage comparator input range.** The second-stage top plates reach
-1.08 V at full-scale residue, above the 0.85 V of the plan. The comparator works
-there, with its preamplifier gain falling from about 38 at 0.55 V to 11 at
-1.08 V, and its offset at that common mode is not measured.
+**Coupling across Cf.** On the extracted core XP couples 0.438 fF to FP and
+0.039 fF to FN, 0.40 fF net or 0.52 % of Cf, against 0.14 % in "Kudova
+architecture", Section 5. One unit's TopMetal1 island extracts 0.037 fF to its
+own plate and its exit across the 0.6 um Metal5 rim 0.16 fF more, so two units
+per side cannot reach 0.11 fF with the inputs off the output metal. The first
+stage's DAC units are still schematics with no such wiring, so the coupling
+shows as a gain error: the residue error on the extracted core is 3.56, 3.51,
+4.20 and 4.54 mV at tt, ss_cold, ss_hot and ff_hot, within the 7 mV row.
+
+**Comparator coupling between the stage-2 plates.** Clocked decisions move the
+lower top plate by 0.94 % of the other plate's step, 4.1 mV over a conversion
+against 434 mV (``range2`` deck at tt). With the comparator parked this falls to
+1.2 mV. The stage-2 steps are therefore about 0.9 % short, up to about 0.3 LSB
+at the ends of the stage-2 range. The same charge reaches the 1.2 pF stage-1
+plates and is not measured.
 
 **Switch overlap in the DACs.** A VCM switch turns off about one gate delay
 after a reference switch turns on, and the charge that this costs is not
 measured.
+
+4 Recorded runs
+===============
+
+The runs below are too long for CI and are make targets. Each result is given
+with the command that made it, misses too.
+
+4.1 Whole converter under mismatch
+----------------------------------
+
+``make mismatch`` runs the eight DC inputs of ``converter`` on fixed-seed
+mismatch samples with the extracted core, four at tt and two at ss_cold. The
+table gives each code error in LSB, from -0.45 V to +0.45 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Errors (LSB)
+     - Largest
+   * - tt 1
+     - 0 +1 0 0 0 0 -1 0
+     - 1
+   * - tt 2
+     - 0 0 0 0 0 0 -1 0
+     - 1
+   * - tt 3
+     - 0 0 0 0 0 0 0 0
+     - 0
+   * - tt 4
+     - 0 0 0 0 +1 0 0 +1
+     - 1
+   * - ss_cold 1
+     - 0 0 0 0 0 0 -1 0
+     - 1
+   * - ss_cold 2
+     - 0 0 0 0 0 0 -1 0
+     - 1
+
+Every sample is within 1 LSB. A spot check of four tt samples before the
+offset nulling had moved all eight codes of a sample together by up to 3.5 LSB.
+The input of +0.3214 V lies 0.1 LSB above a code edge, so it reads one code low
+on most samples. signoff declined the sigma of the two ss_cold samples, because
+both gave the same codes, and reports the row as not measured there. The
+``model_agreement`` row has no figure until the model is built, so both
+commands exit with 1.
+
+4.2 Crossings of the corners
+----------------------------
+
+The block benches were run once at five crossings of the specification's
+ranges, with the corners of ``signoff/recorded/crossings.toml``:
+
+.. code-block:: text
+
+   signoff sim signoff/recorded/crossings.toml loop offset offset2 range2 comparator_noise \
+       --corner ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs --samples 0
+   signoff sim signoff/recorded/crossings.toml residue amp_offset stress switches sleep \
+       --corner ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs --samples 0
+
+``make crossings`` runs the same benches in one command. The crossings are ss
+at -40 C and 1.32 V, ff at 125 C and 1.08 V, ff at -40 C and 1.32 V, ss at
+125 C and 1.08 V with bcs passives, and ff at 125 C and 1.32 V with wcs
+passives. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_hot_bcs
+     - ff_hot_wcs
+   * - Residue error (mV, 7 at most)
+     - 2.94
+     - 5.21
+     - 3.51
+     - 4.74
+     - 3.98
+   * - Loop margin (deg, 60 at least)
+     - 91.1
+     - 83.0
+     - 85.0
+     - 88.1
+     - 83.6
+   * - CMFB margin (deg, 45 at least)
+     - 62.5
+     - 51.8
+     - 53.2
+     - 53.2
+     - 57.5
+   * - Nulling margin (deg, 45 at least)
+     - 74.3
+     - 66.7
+     - 72.1
+     - 64.1
+     - 71.9
+   * - A0 (dB)
+     - 86.6
+     - 73.6
+     - 86.9
+     - 75.7
+     - 76.1
+   * - Stage-2 range margin (mV, 0 at least)
+     - 230
+     - 314
+     - 324
+     - 324
+     - 345
+   * - Comparator noise estimate (uV, 500 at most)
+     - 143
+     - 307
+     - 157
+     - 309
+     - 232
+   * - Bootstrap stress margin (mV, 0 at least)
+     - -2.83
+     - -2.57
+     - -2.92
+     - -2.79
+     - -3.08
+   * - Sampling path (kOhm, 5 at most)
+     - 0.99
+     - 1.35
+     - 0.85
+     - 1.92
+     - 1.04
+   * - VDDA in PD (uA)
+     - 0.001
+     - 0.63
+     - 0.006
+     - 0.045
+     - 0.72
+
+Every block works at every crossing. The stress margin misses by the same gate
+overshoot as at the sign-off corners, and stands in the list of open items.
+The first sleep run at ss_cold_high stopped at its operating point in the
+isolation diodes, and the bench now starts those nodes at their sleep levels
+(run of ``sleep`` at ss_cold_high and ff_hot into build/recorded/crossings_sleep,
+which read 0.72 uA at ff_hot as before). The offsets of the nominal runs are
+0.1 mV or less and are not listed.
+
+4.3 PD falling at four clock phases
+-----------------------------------
+
+``make wake-phases`` runs ``wakeup`` at tt with PD falling at 200, 207.8, 215.6
+and 223.4 ns, a quarter period apart. The wake times were 1.3103, 1.3025, 1.2947
+and 1.2869 us, and every settled code was the ideal 962.
+
+4.4 Switch resistance
+---------------------
+
+``make switches`` reads the on-resistance of every switch that passes VCM or a
+reference at the four corners. At ss_cold the sampling path (source, input
+switches and TOPS) is 2.62 kOhm at most, against 5 kOhm. The slowest first-stage
+DAC switch is the VCM switch of the single unit, 26 kOhm, about 1.0 ns with its
+unit. The slowest second-stage switch is the unit's sampling switch at a
+0.6 V input, 77 kOhm, 0.8 ns with its unit. In the residue amplifier the
+isolation switch is 3.8 kOhm, the Cf switches 1.2 kOhm, the hold and Cf reset
+switches 17.8 kOhm, the nulling switch 4.5 kOhm and the refresh switches 14.5 to
+36.6 kOhm (``amp_switches``). The full tables are in build/recorded/switches and
+build/recorded/amp_switches.

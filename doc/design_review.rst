@@ -35,7 +35,7 @@ bench or run that exercises it.
      - serious
      - Cf is two whole DAC unit cells per side, so the gain is 32/2 at every
        corner.
-     - ``residue`` bench, every corner (schematic until the core is drawn)
+     - ``residue`` bench, every corner, on the extracted core
    * - R3
      - A first stage with a fixed tail and fixed cascoded loads has no common
        mode control and runs to a rail with 1 % current mismatch.
@@ -79,8 +79,8 @@ bench or run that exercises it.
      - moderate
      - Random terms in quadrature and referred to the input, 10.2 mV at the
        2.0 mV comparator target. OTA input devices of at least 14 um2.
-     - ``offset`` row with 30 samples; whole-converter mismatch run, not built
-       yet
+     - ``offset`` row with 30 samples; ``amp_offset`` row with 30 samples;
+       whole-converter mismatch run (``make mismatch``)
    * - R9
      - The last stage-2 pattern was dumped onto the amplifier outputs at 9r, a
        kick of 0.21 V that cost 2.6 mV and tied each residue to the previous
@@ -93,26 +93,27 @@ bench or run that exercises it.
        within 3 LSB and the wake row could pass asleep.
      - moderate
      - Wake input +0.44 V (residue -13 mV), so half gain misses by 7 LSB. The
-       bench compares each code with the ideal code.
-     - ``wakeup`` bench
+       bench holds the settled code to the ideal one within 3 LSB.
+     - ``wakeup`` bench, rows ``wake_up`` and ``wake_settled``
    * - R11
      - Switches passing VCM have 0.48 V of gate drive at ss_cold, and TOPS was
        left out of the tracking budget.
      - moderate
      - Transmission gates at a longer length with a lower threshold, sized at
        ss_cold. Source, input switch and TOPS within 5 kOhm.
-     - ``converter`` at ss_cold; switch resistance run at the corners, not
-       built yet
+     - ``converter`` at ss_cold; switch resistance run at the four corners
+       (``make switches``), sampling path at most 2.62 kOhm at ss_cold
    * - R12
      - The bootstrapped gate reaches 2.17 V at ff_hot, so a plain pull-down to
        VSS sees more than the model's 1.6 V.
      - moderate
      - Bootstrap arranged so that no device sees more than VDDA across two
-       terminals.
-     - Not covered yet. A development run of the cell at ff_hot, not kept in
-       the project, showed up to 1.57 V from gate to drain of the input-to-plate
-       switch for under 1 ns at turn-off. The recorded make target is not built
-       yet, and the item stands in the list of open items
+       terminals. Every NMOS on VG sits in an isolated well tied to the boost
+       capacitor's plate, and one gate switch replaces the series pair.
+     - ``stress`` row ``bootstrap_stress`` at every corner. Every boosted pair
+       stays 77 mV or more inside VDDA, but plain gates in the cell overshoot
+       their rails by up to 3.7 mV at their edges, so the row is unmet by 2.2 to
+       3.7 mV and stands in the list of open items
    * - R13
      - At ff_hot a minimum-length NMOS leaks 50 to 100 nA/um, so the 2.5 uA aim
        allows only 25 to 50 um of unstacked off width.
@@ -125,3 +126,164 @@ bench or run that exercises it.
      - minor
      - 60.97 dB at -1 dBFS, kT/C at bcs and 125 C.
      - ``model`` bench, not built yet
+
+2 Review of the first build
+===========================
+
+The first build was reviewed by reading every flattened netlist, the logic, the
+benches and the measurement code, with four short block runs and no
+whole-converter run. No serious fault was found. The table gives each minor
+finding with its repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ``wakeup`` compared each code with the ideal code, so a corner that
+       settles at 965 passes with a first code of 959, 6 LSB from its own
+       settled code. The start from the rails landed on nodes that PD drives.
+     - minor
+     - The run is one frame longer and takes its last code as the settled
+       one, which is held to the ideal code apart. The nodes that PD leaves
+       floating (top plates, OTA inputs, Cf's output plates) start from the
+       rails, and the deck says that PD parks the rest.
+     - ``wakeup`` rows ``wake_up`` and ``wake_settled``; PD falling at four
+       clock phases (``make wake-phases``)
+   * - B2
+     - ``residue`` had no first comparator and no top-plate wiring, and
+       ``loop`` had 50 fF where the converter has 25 fF of wiring and the
+       comparator's gate.
+     - minor
+     - Both benches carry both comparators with their clocks parked and the
+       top level's wire loads on the top plates, outputs and VG.
+     - ``residue`` and ``loop``, every corner
+   * - B3
+     - "isolation, 1 kohm at ss_cold" on the amplifier's input switches reads
+       3.83 kOhm at 0.6 V at ss_cold.
+     - minor
+     - Every size reason of the leaf cells was checked against an operating
+       point and the untrue ones rewritten (this one now reads 3.8 kOhm).
+     - operating points of each leaf, listed in the design notes
+   * - B4
+     - ``sine.power_mw`` leaves out the logic, which runs as RTL.
+     - minor
+     - The routed logic's power from the OpenROAD flow, added and labelled.
+     - not built yet, with the flow
+   * - B5
+     - ``sndr_db`` counted the Nyquist bin of the one-sided spectrum twice.
+     - minor
+     - The Nyquist bin is halved.
+     - ``test_sndr_weighs_nyquist_bin_once``
+
+3 Second review of the plan
+===========================
+
+A second review of the plan raised one case, worked below against the built
+amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A switched-capacitor sense network that passes an output common-mode
+       rise straight to the PMOS load gates gives positive feedback through
+       two inverting stages, and the common mode latches at a rail.
+     - serious
+     - Already in the first build. The CMFB control node drives an NMOS into
+       a PMOS diode, whose gate sets the steered loads, so the loop has three
+       inversions. The ``loop`` bench at tt reads a common-mode return ratio
+       of +3.1e4 at 10 Hz (6.5 deg, negative feedback) and a margin of
+       55.6 deg, and 51.2 to 58.6 deg at the other corners. The extra stage's
+       current (one bias unit), headroom and sleep cut are in the amplifier's
+       schematic and in the ``sleep`` bench.
+     - ``loop`` row ``residue_cm_margin``, every corner; its post script
+       refuses a loop gain that does not start near 0 deg
+
+4 Offset nulling of the residue amplifier
+=========================================
+
+A spot check of four mismatch samples of the whole converter moved all eight
+codes of a sample together, by up to 3.5 LSB. The residue amplifier's input
+pair (W L of 14.4 um2, 1.03 mV of threshold spread each by the kit's matching
+figure) gives an offset of 1.35 mV sigma at DC, which reaches the converter
+input as 1.25 times that, 1.7 LSB sigma. A pair four times larger loads the
+virtual ground with about 0.4 pF more and cuts the feedback factor from 1/20 to
+about 1/27. The amplifier was therefore given an offset nulling loop: a small
+auxiliary pair beside the input pair, whose gates follow the outputs during
+the reset phase and hold the nulling voltage on two capacitors through
+amplification. This changes the amplifier's phases, so it was reviewed against
+the specification and the plan before it was kept, with the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Storing the offset on the OTA inputs and Cf alone fails. The top plates
+       are sampled against VCM, not against the stored offset, so a share
+       Ct/(Ct + Cx + Cf) of about 0.84 of the offset remains at the output.
+     - serious
+     - The offset is nulled on a separate auxiliary pair, whose correction
+       holds whatever the top plates carry.
+     - ``amp_offset`` row, 30 samples at tt
+   * - N2
+     - With the outputs shorted during reset, the nulling loop has no error
+       to act on.
+     - serious
+     - The output short is removed. The nulling loop itself holds the
+       differential output near zero during reset, and Cf is still reset to
+       VCM.
+     - ``residue`` and ``amp_offset``
+   * - N3
+     - The nulling loop is a unity connection from the outputs to a pair with
+       a gm ratio k of 0.07, so it crosses higher than the amplifying loop
+       and could ring.
+     - moderate
+     - k kept at 0.07 and the loop measured with a series break at the
+       nulling gates: 55 to 69 deg of margin, crossing 12 to 18 MHz, settled
+       many times over in the 234 ns of reset.
+     - ``loop`` row ``nulling_margin``, every corner
+   * - N4
+     - The nulling tail adds 6 uA to the first stage, which the CMFB must
+       steer from the loads, and the output common mode rose by 20 mV.
+     - moderate
+     - The fixed PMOS loads were widened from 16 to 20 um to carry it, which
+       brings the output common mode back to 0.60 V at tt.
+     - output levels printed by ``residue``
+   * - N5
+     - Charge from the nulling switches at 8n differs between the two sides
+       and is held as an offset.
+     - moderate
+     - 150 fF hold capacitors and small switches. The residual reaches the
+       input divided by the gm ratio.
+     - ``amp_offset`` row, 30 samples at tt
+   * - N6
+     - The nulling capacitors hold state across PD, and their switches add
+       leakage paths in sleep.
+     - minor
+     - They are parked at VCM in PD through transmission gates, like the
+       outputs, and VCM is no supply.
+     - ``sleep`` and ``wakeup`` benches
+   * - N7
+     - The hold voltage could drift during amplification.
+     - minor
+     - Junction leakage of about 1 pA on 150 fF moves it by under 1 uV in
+       220 ns, divided again by the gm ratio.
+     - ``residue`` at ss_hot and ff_hot

@@ -20,7 +20,7 @@ PD_FALL = 20e-9
 START = FIRST_EDGE + 2 * PERIOD
 SAMPLING = 2.5 * PERIOD
 CODE_DELAY = FRAME + 8 * PERIOD
-TMAX = 0.2e-9
+TMAX = 0.5e-9
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 # Every source that feeds the macro, with the node it sets
 SOURCES = [("vdda", "vdda"), ("vddd", "vddd"), ("vrefp", "refp_source"), ("vrefn", "refn_source"),

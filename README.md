@@ -4,10 +4,12 @@ Kudova is a 10-bit, 2 MS/s two-stage pipelined SAR ADC hard macro for IHP SG13G2
 group of an image-sensor readout chip. A 5-bit first stage samples the differential input on the bottom plates of its
 cap_cmim DAC behind bootstrapped switches and resolves five bits with Vcm-based switching. A gain-of-16 residue
 amplifier, a fully differential two-stage Miller OTA with switched-capacitor common-mode feedback, passes the residue
-to a 6-bit set-and-down second stage, which converts while the first stage takes the next sample. One bit of
-redundancy is removed by digital correction, CODE = 32·D1 + D2 − 16, clipped to 0…1023. The leaf cells are xschem
-schematics of sg13_lv devices and the kit's cap_cmim. The sequencer and correction, `kudova_ctrl`, are SystemVerilog,
-co-simulated with the transistors through ngspice's d_cosim and Verilator.
+to a 6-bit set-and-down second stage, which converts while the first stage takes the next sample. The amplifier
+nulls its own offset in every reset phase through a small auxiliary input pair, so no code depends on the matching of
+its input pair. One bit of redundancy is removed by digital correction, CODE = 32·D1 + D2 − 16, clipped to 0…1023.
+The leaf cells are xschem schematics of sg13_lv devices and the kit's cap_cmim, and the residue amplifier's core
+(`ra_core`) is drawn by a Magic Tcl script and simulated from its extraction. The sequencer and correction,
+`kudova_ctrl`, are SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ## 1 Block diagram
 
@@ -19,45 +21,63 @@ The diagram below shows the two stages, the residue amplifier and the logic.
  VINN ─500Ω─┬─[bootstrap]─┐                 │                     │
             └──────────── s1_dac (N) ─TOP1N─┤                     ▼
                                             └─[residue_amp]─OUTP/N─ s2_dac (P,N) ─TOP2─[comparator]─┐
- IBIAS ─[bias]─ VBN VBP VBPC ───────────────────  (Cf 2 units, SC-CMFB)                              ▼
+ IBIAS ─[bias]─ VBN VBP VBPC ─────────────── (ra_core drawn, ra_switch)                              ▼
  CLK, PD ───────────────────────────────► kudova_ctrl (sequencer, SAR registers, correction) ◄───────┘
  VREFP VREFN VCM ─[ref_decap]─ DACs, CMFB                          └──► CODE[9:0], VALID
 ```
 
 ## 2 Results
 
-The table gives every locked row with its figure at each corner that the row names. "Schematic" means transistor
-level with estimated wire loads, with the logic co-simulated as RTL through d_cosim. No layout is drawn yet.
+The table gives every locked row with its figure at each corner that the row names. The residue amplifier's core is
+drawn and every bench simulates its extraction. The other leaves are transistor-level schematics with estimated wire
+loads, and the logic is co-simulated as RTL through d_cosim.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Residue error, full-scale residue (mV) | ≤ 7 | 0.58 | 1.92 | 2.35 | 1.06 | schematic, `residue` |
-| Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 1 | schematic, `converter` |
+| Residue error, full-scale residue (mV) | ≤ 7 | 3.55 | 3.49 | 4.17 | 4.55 | extracted core, `residue` |
+| Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `converter` |
 | First-stage comparator offset sigma, 30 samples (mV) | ≤ 4 | 1.54 | | | | schematic, `offset` |
 | SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | not built | | | | model |
-| Power at 2 MS/s (mW) | ≤ 1.5 | 0.259 | | | | schematic, `sine` |
-| Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | schematic, `wakeup` |
-| VDDA current in PD (µA) | ≤ 5 | | | | 0.65 | schematic, `sleep` |
-| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 61.6 | | | | schematic, `sine` |
+| Power at 2 MS/s (mW) | ≤ 1.5 | 0.290 | | | | extracted core, `sine` |
+| Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | extracted core, `wakeup` |
+| VDDA current in PD (µA) | ≤ 5 | | | | 0.72 | extracted core, `sleep` |
+| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 61.0 | | | | extracted core, `sine` |
 | Model against transistors, eight DC codes (LSB) | ≤ 1 | not built | | | | model and schematic |
-| Residue loop phase margin (deg) | ≥ 60 | 87.0 | 108.7 | 90.5 | 80.5 | schematic, `loop` |
-| CMFB loop phase margin (deg) | ≥ 45 | 56.1 | 57.1 | 59.0 | 51.8 | schematic, `loop` |
+| Residue loop phase margin (deg) | ≥ 60 | 87.4 | 108.0 | 90.5 | 81.2 | extracted core, `loop` |
+| CMFB loop phase margin (deg) | ≥ 45 | 56.4 | 56.9 | 58.8 | 51.7 | extracted core, `loop` |
 | Logic bench failures, unknown outputs after reset | 0 | not built | | | | RTL |
 | Routed logic: setup and hold slack, route violations | ≥ 0, 0 | not built | | | | OpenROAD |
 
-Every figure in the table comes from `signoff run signoff/kudova.toml` in the landing's CI (`.ci/run`). The same run
-printed a residue amplifier A0 of 82.8, 82.4, 76.4 and 76.2 dB at tt, ss_cold, ss_hot and ff_hot from the `loop`
-bench. The power figure is the mean over the sine record of every supply, reference, common-mode and bias source,
-and it leaves out the logic, which runs as RTL and draws no current in the simulation. In PD at ff_hot the same
-run's `sleep` bench read 1.25 µA from VDDD, the switch drivers' leakage, beside the 0.65 µA from VDDA. The devices
-are silent in a transient, so the sine record's SNDR holds quantization, settling and distortion but no device
-noise. Rows marked "not built" stand in `signoff/pending`, with every other part of the specification not built
-yet.
+The project's own rows are listed below with their figures.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Residue error, drawn core alone (`kudova_ra`) (mV) | ≤ 7 | 3.56 | 3.51 | 4.20 | 4.54 | extracted core, open item |
+| Residue amplifier offset sigma at the input, 30 samples (mV) | ≤ 0.5 | 0.19 | | | | extracted core, `amp_offset` |
+| Offset nulling loop phase margin (deg) | ≥ 45 | 70.0 | 56.5 | 66.6 | 68.7 | extracted core, `loop` |
+| Settled wake-up code against ideal (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `wakeup` |
+| Second-stage comparator offset sigma at 1.08 V, 30 samples (mV) | ≤ 4 | 2.56 | | | | schematic, `offset2` |
+| Comparator noise, estimate from .noise (µV rms) | ≤ 500 | 210 | 213 | 298 | 241 | schematic, `comparator_noise` |
+| Stage-2 common-mode range margin (mV) | ≥ 0 | 328 | 215 | 327 | 349 | schematic, `range2` |
+| Wrong stage-2 decisions at the range edges | 0 | 0 | 0 | 0 | 0 | schematic, `range2` |
+| Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.44 | −3.67 | −2.31 | −3.47 | schematic, open item |
+
+Every figure comes from `signoff run` of `signoff/kudova.toml` and `signoff/kudova_ra.toml` on this landing's tree,
+before the clean-clone CI run that section 5 gives. The same runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and
+76.1 dB at tt, ss_cold, ss_hot and ff_hot from the `loop` bench. The power figure is the mean over the sine record of
+every supply, reference, common-mode and bias source, and it leaves out the logic, which runs as RTL and draws no
+current in the simulation. In PD at ff_hot the `sleep` bench read 1.30 µA from VDDD, the switch drivers' leakage,
+beside the 0.72 µA from VDDA. The devices are silent in a transient, so the sine record's SNDR holds quantization,
+settling and distortion but no device noise. The drawn core passes DRC with no error and LVS with 45 devices and 20
+ports matched, in 9,586 µm² with 397 fF of wiring. signoff holds the `kudova_ra` residue row open because the bench's
+other leaves are not drawn yet. Rows marked "not built" and the bootstrap stress row stand in `signoff/pending`, with
+every other part of the specification not built yet. Runs too long for CI (mismatch of the whole converter, crossings
+of the corners, PD at four clock phases, switch resistance) are make targets, recorded in `doc/design_notes.rst`.
 
 ## 3 Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Verilator, g++,
-Python 3 with NumPy and pytest, and the sign-off command `signoff`, which judges every row. Only a run whose last line
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout,
+Verilator, g++, Python 3 with NumPy and pytest, and the sign-off command `signoff`, which judges every row. Only a run whose last line
 is SIGNOFF PASS is signed off. `.ci/run` installs the Python and Debian packages that it uses.
 
 The main job converts a coherent −1 dBFS sine record with the whole converter at tt and prints its 32 codes, SNDR
@@ -73,7 +93,8 @@ The tests of the measurement code run with:
 make test
 ```
 
-`make` alone netlists every schematic into `build/` and builds the two co-simulation libraries of the logic.
+`make` alone netlists every schematic into `build/`, builds the two co-simulation libraries of the logic and
+writes the drawn core's GDS from its Magic script. `make recorded` runs the records that are too long for CI.
 
 ## 4 Pins
 
@@ -96,13 +117,12 @@ common-mode feedback has had 16 refreshes before the first valid code.
 
 ## 5 Simulation speed
 
-A whole-converter transient costs about 2.7 CPU minutes per simulated microsecond at tt, measured on one 0.6 µs
-segment of the `converter` bench run beside one other simulation (97 s of CPU), with about 7,400 time steps per µs.
-Each whole-converter segment needs 2.9 µs: two frames of wake, in
-which the logic drops its codes, four converted frames and the pipeline latency. The `converter` bench therefore runs
-two segments of four inputs side by side, and the `sine` bench eight segments of four codes. In the run of `.ci/run`
-from a clean clone of this landing, the longest single simulation, a `converter` segment at ss_cold, took 14.7
-minutes of wall time, and the whole of `.ci/run` took 24 minutes 25 seconds on 8 cores (186 CPU minutes).
+A whole-converter transient steps at 0.5 ns at most. A `converter` segment of 2.9 µs took 5.8 CPU minutes at tt,
+about 2.0 CPU minutes per simulated microsecond, run beside one other segment. Each whole-converter segment needs
+2.9 µs: two frames of wake, in which the logic drops its codes, four converted frames and the pipeline latency. The
+`converter` bench therefore runs two segments of four inputs side by side, and the `sine` bench eight segments of
+four codes. The two configurations run side by side in CI, because the drawn core's DRC runs on one core.
+CI_TIME_PLACEHOLDER
 
 ## 6 Files
 
@@ -110,10 +130,11 @@ The repository is laid out as follows.
 
 | Path | Content |
 |---|---|
-| `sch/` | Leaf cells and the top level `kudova`, xschem schematics and symbols |
+| `sch/` | Leaf cells, `residue_amp` and the top level `kudova`, xschem schematics and symbols |
+| `layout/` | Magic Tcl script of the drawn core `ra_core` and the script of its picture |
 | `rtl/` | `kudova_ctrl` and its d_cosim wrapper `kudova_cosim` |
 | `benches/` | ngspice decks and the command benches of the whole converter |
 | `kudova/` | Measurement code and the segment runner of the whole-converter benches |
-| `tests/` | Tests of the measurement code |
-| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review table and design notes |
+| `tests/` | Tests of the measurement code, and the planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/recorded/` holds the configurations of the recorded runs |
+| `doc/` | Design review table, design notes and the picture of the drawn core |
