@@ -126,7 +126,7 @@ the offset bench), which moves the residue error by under 0.01 mV. The two
 configurations run side by side in CI.
 
 1.7 Mismatch and the offset nulling loop
----------------------------------------
+----------------------------------------
 
 **Every code of a mismatch sample moved together, by up to 3.5 LSB.** A shift
 common to all eight codes is an offset after the redundancy, and the residue
@@ -247,6 +247,52 @@ TopMetal1.
 **The input spines ran beside the cascode drain spines**, putting 0.81 fF
 between XP and O1N. The O1 spines moved to the outer side of each column, and
 the coupling fell to 0.04 fF.
+
+1.11 Size reasons against operating points
+------------------------------------------
+
+Every size reason of the leaf cells was read against an operating point at the
+four corners. The ones below were untrue and are rewritten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and device
+     - Old reason
+     - New reason, from the operating point
+   * - ra_switch MSI
+     - isolation, 1 kohm at ss_cold
+     - isolation, 3.8 kohm at ss_cold
+   * - ra_core CC
+     - Miller, loop crossing 10 MHz
+     - Miller, loop crossing 9 to 17 MHz
+   * - ra_core MFTAIL
+     - minimum L sleep cut, 10 mV
+     - minimum L sleep cut, under 10 mV (5.6 to 8.1 mV)
+   * - bootstrap, boost capacitor
+     - 1.6 pF, ten times the VG load
+     - 0.49 pF, VG - VIN 0.79-0.89 VDDA (the old cell gave 0.952 VDDA)
+   * - s1_dac MR1N, MR0N
+     - 0.3 um a unit, tau 0.6 ns
+     - tau 0.8 and 0.9 ns at ss_cold
+   * - s1_dac MNT
+     - 2.1 kohm at ss_cold, long L
+     - 1.9 kohm at ss_cold, long L
+   * - s1_dac MPHB
+     - six gate loads
+     - twelve gate loads
+   * - s1_dac MPV4 to MPV0
+     - twice NMOS, even edges
+     - twice NMOS, rise within 1.5x fall
+   * - s2_dac MR0P, MR2N, MR1N, MR0N
+     - 0.15 um a unit, tau 0.35 ns
+     - tau 0.2 to 0.45 ns at ss_cold
+   * - comparator M5
+     - cross-coupled, short for speed
+     - regenerates in 0.3 ns at tt
+   * - comparator CI1
+     - 30 fF sets the integration time
+     - 30 fF of DP's 50 fF, slows integration
 
 2 Departures from the plan
 ==========================
