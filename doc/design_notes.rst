@@ -370,8 +370,9 @@ architecture", Section 5. One unit's TopMetal1 island extracts 0.037 fF to its
 own plate and its exit across the 0.6 um Metal5 rim 0.16 fF more, so two units
 per side cannot reach 0.11 fF with the inputs off the output metal. The first
 stage's DAC units are still schematics with no such wiring, so the coupling
-shows as a gain error: the residue error on the extracted core is 3.56, 3.51,
-4.20 and 4.54 mV at tt, ss_cold, ss_hot and ff_hot, within the 7 mV row.
+shows as a gain error: the residue error on the extracted core is 3.55, 3.49,
+4.17 and 4.55 mV at tt, ss_cold, ss_hot and ff_hot, within the 7 mV row
+(``.ci/run`` of the landing that drew the core).
 
 **Comparator coupling between the stage-2 plates.** Clocked decisions move the
 lower top plate by 0.94 % of the other plate's step, 4.1 mV over a conversion

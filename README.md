@@ -52,7 +52,7 @@ The project's own rows are listed below with their figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Residue error, drawn core alone (`kudova_ra`) (mV) | ≤ 7 | 3.56 | 3.51 | 4.20 | 4.54 | extracted core, open item |
+| Residue error, drawn core alone (`kudova_ra`) (mV) | ≤ 7 | 3.55 | 3.49 | 4.17 | 4.55 | extracted core, open item |
 | Residue amplifier offset sigma at the input, 30 samples (mV) | ≤ 0.5 | 0.19 | | | | extracted core, `amp_offset` |
 | Offset nulling loop phase margin (deg) | ≥ 45 | 70.0 | 56.5 | 66.6 | 68.7 | extracted core, `loop` |
 | Settled wake-up code against ideal (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `wakeup` |
@@ -62,8 +62,8 @@ The project's own rows are listed below with their figures.
 | Wrong stage-2 decisions at the range edges | 0 | 0 | 0 | 0 | 0 | schematic, `range2` |
 | Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.44 | −3.67 | −2.31 | −3.47 | schematic, open item |
 
-Every figure comes from `signoff run` of `signoff/kudova.toml` and `signoff/kudova_ra.toml` on this landing's tree,
-before the clean-clone CI run that section 5 gives. The same runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and
+Every figure comes from `signoff run` of `signoff/kudova.toml` and `signoff/kudova_ra.toml` in the clean-clone
+`.ci/run` of this landing that section 5 gives. The same runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and
 76.1 dB at tt, ss_cold, ss_hot and ff_hot from the `loop` bench. The power figure is the mean over the sine record of
 every supply, reference, common-mode and bias source, and it leaves out the logic, which runs as RTL and draws no
 current in the simulation. In PD at ff_hot the `sleep` bench read 1.30 µA from VDDD, the switch drivers' leakage,
@@ -122,7 +122,8 @@ about 2.0 CPU minutes per simulated microsecond, run beside one other segment. E
 2.9 µs: two frames of wake, in which the logic drops its codes, four converted frames and the pipeline latency. The
 `converter` bench therefore runs two segments of four inputs side by side, and the `sine` bench eight segments of
 four codes. The two configurations run side by side in CI, because the drawn core's DRC runs on one core.
-CI_TIME_PLACEHOLDER
+`.ci/run` from a clean clone, with an empty HOME, took 28 min 27 s on 8 cores for this landing. The longest single
+simulation was a `sine` segment at tt, 15.0 min of wall time, beside the other runs of both configurations.
 
 ## 6 Files
 
