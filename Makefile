@@ -9,9 +9,9 @@ XSCHEM  := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type m
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists cosim test sine clean recorded mismatch crossings wake-phases switches
+.PHONY: all netlists cosim layouts test sine clean recorded mismatch crossings wake-phases switches
 
-all: netlists cosim
+all: netlists cosim layouts
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -28,24 +28,24 @@ build/%.spice: sch/%.sch $(wildcard sch/*.sym) | build/.home
 
 # A level above the leaves keeps only its own subcircuit, uncommented, since
 # every bench takes the leaves from the sign-off netlist. The top level
-# carries the residue amplifier's own level too.
+# carries the residue amplifier's own level too. $(1) is the cell, and $(2)
+# lets an exit code of xschem through.
+define upper_level
+	rm -f build/top/$(1).spice
+	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $< $(2)
+	@grep -q '^\*\*\.ends' build/top/$(1).spice || { echo "build/top/$(1).spice is cut short"; exit 1; }
+	@! grep -q 'IS MISSING' build/top/$(1).spice || { grep 'IS MISSING' build/top/$(1).spice; exit 1; }
+	sed -n '/^\*\*\.subckt $(1) /,/^\*\*\.ends/p' build/top/$(1).spice \
+	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends $(1)/' > $@
+endef
+
+build/residue_amp.spice: sch/residue_amp.sch sch/ra_core.sch sch/ra_switch.sch $(wildcard sch/*.sym) | build/.home
+	$(call upper_level,residue_amp)
+
 # xschem exits with 10 on the top level although the netlist is whole (the
 # comparators' OUTN nets have one pin each), so the netlist itself is checked.
-build/residue_amp.spice: sch/residue_amp.sch sch/ra_core.sch sch/ra_switch.sch $(wildcard sch/*.sym) | build/.home
-	rm -f build/top/residue_amp.spice
-	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $<
-	@grep -q '^\*\*\.ends' build/top/residue_amp.spice || { echo "build/top/residue_amp.spice is cut short"; exit 1; }
-	@! grep -q 'IS MISSING' build/top/residue_amp.spice || { grep 'IS MISSING' build/top/residue_amp.spice; exit 1; }
-	sed -n '/^\*\*\.subckt residue_amp /,/^\*\*\.ends/p' build/top/residue_amp.spice \
-	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends residue_amp/' > $@
-
 build/kudova.spice: sch/kudova.sch build/residue_amp.spice $(LEAVES:%=sch/%.sch) $(wildcard sch/*.sym) | build/.home
-	rm -f build/top/kudova.spice
-	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $< || test $$? -eq 10
-	@grep -q '^\*\*\.ends' build/top/kudova.spice || { echo "build/top/kudova.spice is cut short"; exit 1; }
-	@! grep -q 'IS MISSING' build/top/kudova.spice || { grep 'IS MISSING' build/top/kudova.spice; exit 1; }
-	sed -n '/^\*\*\.subckt kudova /,/^\*\*\.ends/p' build/top/kudova.spice \
-	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends kudova/' > $@
+	$(call upper_level,kudova,|| test $$? -eq 10)
 	cat build/residue_amp.spice >> $@
 
 # ------------------------------------------------------------------------------
@@ -72,6 +72,25 @@ build/kudova_%.so: $(RTL)
 
 build/.home:
 	mkdir -p $@/.xschem build/top
+
+# ------------------------------------------------------------------------------
+# Drawn residue amplifier core
+# ------------------------------------------------------------------------------
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/ra_core.gds
+
+layouts: $(LAYOUTS)
+
+# Magic exits with 0 even when the script stops on an error, and then writes
+# no GDS, so the file itself is checked.
+build/ra_core.gds: layout/ra_core.tcl | build/.home
+	rm -f $@
+	HOME=$(CURDIR)/build/.home $(MAGIC) layout/ra_core.tcl < /dev/null > build/ra_core.log 2>&1
+	@test -s $@ || { tail -20 build/ra_core.log; exit 1; }
+
+doc/ra_core_layout.png: build/ra_core.gds layout/ra_core_png.py
+	klayout -zz -r layout/ra_core_png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Tests and the main run
@@ -113,26 +132,3 @@ switches: all
 
 clean:
 	rm -rf build
-
-# ------------------------------------------------------------------------------
-# Drawn residue amplifier core
-# ------------------------------------------------------------------------------
-
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/ra_core.gds
-
-.PHONY: layouts
-
-all: layouts
-
-layouts: $(LAYOUTS)
-
-# Magic exits with 0 even when the script stops on an error, and then writes
-# no GDS, so the file itself is checked.
-build/ra_core.gds: layout/ra_core.tcl | build/.home
-	rm -f $@
-	HOME=$(CURDIR)/build/.home $(MAGIC) layout/ra_core.tcl < /dev/null > build/ra_core.log 2>&1
-	@test -s $@ || { tail -20 build/ra_core.log; exit 1; }
-
-doc/ra_core_layout.png: build/ra_core.gds layout/ra_core_png.py
-	klayout -zz -r layout/ra_core_png.py -rd gds=$< -rd png=$@

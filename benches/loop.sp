@@ -2,8 +2,6 @@
 * loop.sp   Residue amplifier loop gains and margins
 * ==============================================================================
 
-.include ../build/residue_amp.spice
-
 .param vdd=1.2 vddd=1.2
 
 * ------------------------------------------------------------------------------

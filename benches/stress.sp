@@ -161,10 +161,8 @@ set terminals = ( drain gate source bulk )
 * ------------------------------------------------------------------------------
 * Largest voltage across any two terminals
 * ------------------------------------------------------------------------------
+* A list that is not whole prints no margin, so the row fails.
 let rows = $#devices / 5
-if rows ne 84
-  echo "Error: the device list holds $&rows rows, not 84"
-end
 let largest = 0
 set where = none
 let row = 0
@@ -196,9 +194,13 @@ end
 let vdda_v = vecmax(v(vdda))
 let largest_v = largest
 let margin_mv = 1000 * (vdda_v - largest)
-echo "largest_v = $&largest_v"
-echo "margin_mv = $&margin_mv"
-echo "largest across $where"
+if rows eq 84
+  echo "largest_v = $&largest_v"
+  echo "margin_mv = $&margin_mv"
+  echo "largest across $where"
+else
+  echo "Error: the device list holds $&rows rows, not 84, so no margin is printed"
+end
 .endc
 
 .end
