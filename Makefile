@@ -9,7 +9,8 @@ XSCHEM  := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type m
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists cosim layouts test sine clean recorded mismatch crossings wake-phases switches
+.PHONY: all netlists cosim layouts test sine model logic flow datasheet clean recorded mismatch crossings \
+        wake-phases switches
 
 all: netlists cosim layouts
 
@@ -103,6 +104,23 @@ sine: all
 	signoff sim signoff/kudova.toml sine --corner tt
 
 # ------------------------------------------------------------------------------
+# Model, logic, flow and datasheet
+# ------------------------------------------------------------------------------
+
+model: all
+	signoff sim signoff/kudova.toml model --corner tt
+
+logic:
+	signoff sim signoff/kudova.toml logic --corner tt
+
+flow:
+	signoff sim signoff/kudova.toml flow --corner tt
+
+# The curves are drawn from the figures of a whole sign-off run.
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff/kudova
+
+# ------------------------------------------------------------------------------
 # Recorded runs, too long for CI
 # ------------------------------------------------------------------------------
 # Each leaves its figures in build/recorded/NAME/spec/table.md and values.csv.
@@ -112,11 +130,9 @@ BLOCKS    := residue loop amp_offset offset offset2 range2 comparator_noise stre
 
 recorded: mismatch crossings wake-phases switches
 
-# signoff sim exits with 1 while model_agreement has no figure, so each run is
-# let through and its table read.
 mismatch: all
-	-signoff sim signoff/recorded/mismatch.toml converter --corner tt --samples 4 --out build/recorded/mismatch_tt
-	-signoff sim signoff/recorded/mismatch.toml converter --corner ss_cold --samples 2 --out build/recorded/mismatch_ss_cold
+	signoff sim signoff/recorded/mismatch.toml converter --corner tt --samples 4 --out build/recorded/mismatch_tt
+	signoff sim signoff/recorded/mismatch.toml converter --corner ss_cold --samples 2 --out build/recorded/mismatch_ss_cold
 
 crossings: all
 	signoff sim signoff/recorded/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --samples 0 --out build/recorded/crossings

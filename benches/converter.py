@@ -2,13 +2,15 @@
 # converter.py   Eight DC codes of the whole converter
 # =============================================================================
 
+import concurrent.futures
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kudova import measure, whole  # noqa: E402
+from kudova import blocks, measure, model, whole  # noqa: E402
 
 INPUTS = [-0.45, -0.3214, -0.1929, -0.0643, 0.0643, 0.1929, 0.3214, 0.45]
 SEGMENTS = 2
@@ -31,6 +33,15 @@ def sources(inputs):
     ]
 
 
+def model_codes(header, netlist, folder):
+    """The model's codes from this corner's block runs, with neither the
+    noise nor the mismatch that the transistor run lacks."""
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    parameters, _ = blocks.measure(header, netlist, folder / "model", temperature, noise=False)
+    parameters = replace(parameters, mismatch1=0.0, mismatch2=0.0)
+    return model.Converter(parameters).convert(INPUTS, noise=False)
+
+
 def main():
     header, netlist, folder = whole.environment()
     vdd = float(os.environ["SIGNOFF_VDDD"])
@@ -40,7 +51,10 @@ def main():
     stop = whole.code_time(per) + 2 * whole.PERIOD
     decks = [whole.deck(f"converter segment {index}", header, netlist, top, sources(group), stop)
              for index, group in enumerate(groups)]
-    places = whole.run(decks, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        segments = pool.submit(whole.run, decks, folder)
+        modelled = pool.submit(model_codes, header, netlist, folder)
+        places, model_found = segments.result(), modelled.result()
 
     codes = []
     for place, group in zip(places, groups):
@@ -48,9 +62,12 @@ def main():
         codes += [whole.code_at(found, whole.code_time(index + 1)) for index in range(len(group))]
 
     worst, errors = measure.code_error(INPUTS, codes)
-    for vin, code, error in zip(INPUTS, codes, errors):
-        print(f"vin {vin:+.4f} V  code {code:4d}  ideal {measure.ideal_code(vin):4d}  error {error:+d}")
+    gaps = [int(modelled) - code for modelled, code in zip(model_found, codes)]
+    for vin, code, error, gap in zip(INPUTS, codes, errors, gaps):
+        print(f"vin {vin:+.4f} V  code {code:4d}  ideal {measure.ideal_code(vin):4d}  error {error:+d}"
+              f"  model {code + gap:4d}")
     print(f"code_error_lsb = {worst}")
+    print(f"model_gap_lsb = {max(abs(gap) for gap in gaps)}")
 
 
 if __name__ == "__main__":

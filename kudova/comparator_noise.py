@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from kudova import post
 from kudova.measure import MeasureError, _array
 
 
@@ -77,3 +78,32 @@ def path_noise(time, level, held, gm, density):
     signal = np.trapezoid(gm_path, time)
     variance = np.trapezoid(gm_path**2 * density_path, time) / 2
     return float(np.sqrt(variance) / signal)
+
+
+def spectra(path):
+    """Frequency, density and gm of each held level, from one appended file."""
+    data = post.read_columns(path, 6)
+    frequency, density, held, gm = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    levels = []
+    for level in np.unique(held):
+        rows = held == level
+        if len(np.unique(gm[rows])) != 1:
+            raise MeasureError(f"{path.name} holds two gm values at {level} V")
+        levels.append((level, gm[rows][0], frequency[rows], density[rows]))
+    if len({len(rows[2]) for rows in levels}) != 1:
+        raise MeasureError(f"{path.name} holds spectra of unequal length")
+    return levels
+
+
+def estimate(time, clock, dp, dn, split, levels, vdd):
+    """Input-referred rms noise and integration window of one clocked copy,
+    from its path and the spectra of its held copy."""
+    edge, fire = integration_window(time, clock, split, vdd)
+    inside = (time >= edge) & (time <= fire)
+    window = fire - edge
+    held = np.array([level for level, _, _, _ in levels])
+    gm = np.array([value for _, value, _, _ in levels])
+    density = np.array([effective_density(frequency, noise, window)
+                        for _, _, frequency, noise in levels])
+    rms = path_noise(time[inside], (dp[inside] + dn[inside]) / 2, held, gm, density)
+    return rms, window
