@@ -294,6 +294,39 @@ four corners. The ones below were untrue and are rewritten.
      - 30 fF sets the integration time
      - 30 fF of DP's 50 fF, slows integration
 
+1.12 Behavioural model and its block runs
+-----------------------------------------
+
+**The model's DNL moved with the noise draw.** A ramp of 64 hits a code read
+0.50 LSB of DNL at ff_hot in the model bench, and a ramp of 1024 hits a code
+read 0.44 LSB on the same capacitors in a scratch run, because each code's
+count carries the noise's own spread. The model bench converts 1024 hits a
+code, about a million conversions, in a second.
+
+**The decks of the block runs lost the amplifier's subcircuit.** The step that
+writes a bench's includes into one deck dropped every line that began with
+``.end`` in an included file, the ``.ends`` of ``residue_amp`` among them, and
+ngspice stopped on the unbalanced subcircuit. Only a bare ``.end`` is dropped
+now, with a test.
+
+1.13 Logic and its flow
+-----------------------
+
+**The clock tree's root drove 16 buffers** with CTS_BUF_DISTANCE at 100 um,
+against the Liberty's fanout limit of 8. At 50 um the tree has no slew,
+capacitance or fanout violation.
+
+**The gated clock outputs had no gating check.** OpenSTA infers none on an AND
+gate that drives only a port, so CK1, CK2 and REFRESH were untimed. The SDC
+finds each gate behind its port's buffers and checks its enable against CLK
+there, with multicycles that move the checks off the timer's zero-cycle edges.
+
+**The first frame after a wake is not the periodic one.** TOPS1, HOLD_A and
+RST_A stay at their parked value from 0r to 0n of the first frame, and TOPS2
+and PARK2 leave park at 0r. That frame's code is dropped, and the logic bench
+accepts the parked or the scheduled value there until each output's first
+scheduled edge.
+
 2 Departures from the plan
 ==========================
 

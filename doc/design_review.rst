@@ -125,7 +125,8 @@ bench or run that exercises it.
      - The ideal SNDR was quoted at 0 dBFS and kT/C at typical capacitance.
      - minor
      - 60.97 dB at -1 dBFS, kT/C at bcs and 125 C.
-     - ``model`` bench, not built yet
+     - ``model`` bench at every corner, with kT/C from that corner's
+       capacitors and temperature (bcs and 125 C at ff_hot)
 
 2 Review of the first build
 ===========================
@@ -174,7 +175,8 @@ finding with its repair and the run that covers it.
      - ``sine.power_mw`` leaves out the logic, which runs as RTL.
      - minor
      - The routed logic's power from the OpenROAD flow, added and labelled.
-     - not built yet, with the flow
+     - ``flow`` bench (0.239 mW beside the 0.290 mW of ``sine``), README
+       section 2 and datasheet section 5
    * - B5
      - ``sndr_db`` counted the Nyquist bin of the one-sided spectrum twice.
      - minor

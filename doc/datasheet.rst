@@ -1,0 +1,646 @@
+==============================================================================
+Kudova datasheet
+==============================================================================
+
+1 Design
+========
+
+Kudova is a 10-bit, 2 MS/s two-stage pipelined SAR ADC hard macro for IHP
+SG13G2, shared by a column group of an image-sensor readout chip that runs from
+1.08 to 1.32 V and from -40 to 125 C. It has no front-end sample-and-hold. A
+5-bit first stage samples the differential input on the bottom plates of its
+cap_cmim DAC through bootstrapped switches and resolves five bits with
+Vcm-based switching. A gain-of-16 residue amplifier, a fully differential
+two-stage Miller OTA with switched-capacitor common-mode feedback, moves the
+residue onto the bottom plates of a 6-bit set-and-down second stage. The second
+stage converts while the first stage samples and converts the next input. The
+amplifier nulls its own offset in every reset phase through a small auxiliary
+input pair. One bit of redundancy covers first-stage decision errors up to
+15.6 mV at the input, and the logic removes it:
+
+   CODE = 32 D1 + D2 - 16, clipped to 0 ... 1023
+
+CODE is offset binary, 0 at VINP - VINN = -0.5 V and 1023 at +0.5 V, and one
+LSB is 0.977 mV. The analog cells are transistor-level schematics of sg13_lv
+devices and the kit's cap_cmim. The residue amplifier's core is drawn
+(section 10) and every whole-converter bench simulates its extraction. The
+sequencer and correction are the SystemVerilog module ``kudova_ctrl``, which
+is routed on sg13g2_stdcell by the kit's OpenROAD flow (section 9).
+
+2 Pins
+======
+
+The macro's pins are listed below. Every input is driven through a real
+source impedance in the benches, 500 ohm per input side and 50 ohm per
+reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Pin
+     - Direction
+     - Level
+   * - VINP, VINN
+     - in
+     - VCM +/- 0.25 V each, 1.0 Vpp differential full scale
+   * - VREFP, VREFN, VCM
+     - in
+     - 0.85, 0.35 and 0.60 V at every supply
+   * - IBIAS
+     - in
+     - 10 uA sunk by the macro to VSS
+   * - CLK
+     - in
+     - 32 MHz, 45 to 55 % duty cycle
+   * - PD
+     - in
+     - high for sleep, asynchronous
+   * - CODE[9:0], VALID
+     - out
+     - VDDD levels, 20 fF load each, change on a CLK rising edge
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.08 to 1.32 V, VDDD equal to VDDA, one ground
+
+3 Timing
+========
+
+A conversion takes one frame of 16 CLK periods, 500 ns at 32 MHz, so the
+macro returns 2 MS/s. Cycle k starts at rising edge k (kr) and its falling
+edge is kn. The schedule of one frame is given below. Stage 2 and the
+amplifier's output work on the previous frame's sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Edge
+     - Stage 1
+     - Residue amplifier
+     - Stage 2
+   * - 0n to 2n
+     - bootstrapped input switches on, top plates at VCM
+     - reset, inputs held at VCM, offset nulled, CMFB refreshed each period
+     - bottom plates set to VREFP at 0n
+   * - 2n
+     - top plates released, which is the sampling instant
+     - reset
+     - comparisons 1 to 6 from 1r to 6r
+   * - 3r, 3n
+     - input switches open, bottom plates to VCM
+     - reset
+     -
+   * - 4r to 8r
+     - comparisons 1 to 5, groups 16, 8, 4, 2, 1 switched at 4n to 8n
+     - reset
+     - CODE and VALID at 8r, bottom plates parked at VCM from 7r
+   * - 9r to 15n
+     - holds its residue
+     - amplification, inputs joined to the top plates, Cf to the outputs
+     - bottom plates sample the amplifier output, top plates released at 15n
+
+CODE and VALID change on a CLK rising edge. VALID is high for one CLK period
+in every 16, CODE holds for 16 periods, and a code leaves 21.5 CLK periods
+(672 ns) after its sampling instant.
+
+4 Operating modes
+=================
+
+**Run.** With PD low the macro converts one sample in every frame and draws
+its power from VDDA, VDDD, the references and VCM as section 5 gives.
+
+**Sleep.** While PD is high, CODE and VALID are 0, the bias is off and every
+switched node of both stages and the amplifier is parked at VCM or a rail, so
+the macro holds no state across a sleep. The clock may be stopped. VDDA then
+draws the sleep current of section 5.
+
+**Wake.** PD is asynchronous. After it falls, the logic leaves reset on the
+second CLK rising edge, which is 0r of the first frame. The bias mirrors charge
+from IBIAS, and the common-mode feedback is refreshed in every period of the
+amplifier's reset. The first two codes after a wake are dropped, so that the
+first valid code has had 16 refreshes, and VALID rises first about 1.31 us
+after PD falls. From then on every code is within 3 LSB of its settled value.
+
+5 Results
+=========
+
+The table gives every row of the specification at each corner that it names,
+with the bench that made the figure and its source: the behavioural model,
+transistor-level schematics, or the extracted layout of the drawn core. Every
+figure comes from ``signoff run signoff/kudova.toml`` in the clean-clone
+``.ci/run`` of commit 636b591. The corners are tt (1.20 V, 27 C), ss_cold
+(1.08 V, -40 C, worst-case passives), ss_hot (1.08 V, 125 C, worst-case
+passives) and ff_hot (1.32 V, 125 C, best-case passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 9 21
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source, bench
+   * - Residue error at full-scale residue (mV)
+     - <= 7
+     - 3.55
+     - 3.49
+     - 4.17
+     - 4.55
+     - extracted core, ``residue``
+   * - Code error, eight DC inputs (LSB)
+     - <= 3
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, ``converter``
+   * - First-stage comparator offset sigma, 30 samples (mV)
+     - <= 4
+     - 1.54
+     -
+     -
+     -
+     - schematic, ``offset``
+   * - SNDR at -1 dBFS, 0.45 MHz (dB)
+     - >= 55
+     - 59.8
+     - 59.8
+     - 59.5
+     - 59.5
+     - model, ``model``
+   * - Power at 2 MS/s, analog (mW)
+     - <= 1.5
+     - 0.290
+     -
+     -
+     -
+     - extracted core, ``sine``
+   * - Wake-up from PD falling (us)
+     - <= 2
+     - 1.31
+     - 1.31
+     - 1.31
+     - 1.31
+     - extracted core, ``wakeup``
+   * - VDDA current in PD (uA)
+     - <= 5
+     -
+     -
+     -
+     - 0.72
+     - extracted core, ``sleep``
+   * - SNDR of a coherent sine record, transistors (dB)
+     - >= 55
+     - 61.0
+     -
+     -
+     -
+     - extracted core, ``sine``
+   * - Model against transistors, eight DC codes (LSB)
+     - <= 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - model and extracted core, ``converter``
+   * - Residue loop phase margin (deg)
+     - >= 60
+     - 87.4
+     - 108.0
+     - 90.5
+     - 81.2
+     - extracted core, ``loop``
+   * - CMFB loop phase margin (deg)
+     - >= 45
+     - 56.4
+     - 56.9
+     - 58.8
+     - 51.7
+     - extracted core, ``loop``
+   * - Logic bench failures (count)
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL, ``logic``
+   * - Unknown output bits after reset (count)
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL, ``logic``
+   * - Worst setup slack, slow and fast, 5 % derate (ns)
+     - >= 0
+     - 1.91
+     -
+     -
+     -
+     - routed logic, ``flow``
+   * - Worst hold slack, slow and fast, 5 % derate (ns)
+     - >= 0
+     - 0.207
+     -
+     -
+     -
+     - routed logic, ``flow``
+   * - Detailed-route violations (count)
+     - 0
+     - 0
+     -
+     -
+     -
+     - routed logic, ``flow``
+   * - Stretch: SNDR at -1 dBFS, 0.45 MHz (dB)
+     - >= 58
+     - 59.8
+     -
+     -
+     -
+     - model, ``model``
+   * - Stretch: largest DNL magnitude (LSB)
+     - <= 0.5
+     - 0.42
+     - 0.43
+     - 0.43
+     - 0.43
+     - model, ``model``
+
+The power row is the mean over the sine record of every supply, reference,
+common-mode and bias source. The logic runs as RTL in that record and draws
+nothing there, so its power is taken from the flow: 0.239 mW for the routed
+logic at the typical Liberty corner (1.20 V, 25 C) with the activity of a
+gate-level simulation of ten frames. The macro draws about 0.529 mW in all at
+tt. In PD the ``sleep`` bench reads 1.30 uA from VDDD beside the 0.72 uA from
+VDDA at ff_hot. The sine record's SNDR holds quantization, settling and
+distortion but no device noise, because ngspice's devices are silent in a
+transient. The model's figures hold the noise estimates of section 7.
+
+The project's own rows below guard the design where the specification's rows
+alone would not catch a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 9 21
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source, bench
+   * - Residue amplifier offset sigma at the input, 30 samples (mV)
+     - <= 0.5
+     - 0.19
+     -
+     -
+     -
+     - extracted core, ``amp_offset``
+   * - Offset nulling loop phase margin (deg)
+     - >= 45
+     - 70.0
+     - 56.5
+     - 66.6
+     - 68.7
+     - extracted core, ``loop``
+   * - Settled wake-up code against ideal (LSB)
+     - <= 3
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, ``wakeup``
+   * - Second-stage comparator offset sigma at 1.08 V, 30 samples (mV)
+     - <= 4
+     - 2.56
+     -
+     -
+     -
+     - schematic, ``offset2``
+   * - Comparator noise, estimate from .noise (uV rms)
+     - <= 500
+     - 210
+     - 213
+     - 298
+     - 241
+     - schematic, ``comparator_noise``
+   * - Stage-2 common-mode range margin (mV)
+     - >= 0
+     - 328
+     - 215
+     - 327
+     - 349
+     - schematic, ``range2``
+   * - Wrong stage-2 decisions at the range edges (count)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ``range2``
+   * - Bootstrap terminal voltage margin to VDDA (mV)
+     - >= 0
+     - -2.44
+     - -3.67
+     - -2.31
+     - -3.47
+     - schematic, ``stress``, unmet
+
+The bootstrap stress row is unmet. Plain gates inside the bootstrap overshoot
+their own rails by up to 3.7 mV for at most 1.4 ns at their edges, while every
+boosted pair stays 77 mV or more inside VDDA. It stands in the list of open
+items with its figures.
+
+6 Curves
+========
+
+Each curve below is drawn by ``doc/plots.py`` (``make datasheet``) from the
+figures of the same sign-off run, and says so in its corner. The model curves
+rerun the model with the parameters that the ``model`` bench printed at tt.
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+.. image:: residue_transfer.png
+
+.. image:: wake_codes.png
+
+The residue transfer spans +/-0.25 V at the amplifier's output between two
+first-stage levels, half of the second stage's +/-0.5 V, so a first-stage
+decision may be wrong by 15.6 mV at the input before a code is lost. Every
+corner gives the same codes in the wake-up run: the first valid code leaves
+1.31 us after PD falls and is already the settled code, 962 at +0.44 V.
+
+7 Behavioural model
+===================
+
+The model (``kudova/model.py``) converts each sample through the equations of
+the two stages. Both DAC halves are drawn unit by unit from a seeded
+generator. The first stage samples the input on the bottom plates with the
+kT/C charge of each top plate, including its parasitic, frozen at the
+sampling instant. Its comparator decides on the top plates with its offset
+and noise, and each group switches with Vcm-based switching. The residue
+amplifier moves the top-plate charge onto Cf with the gain error and the
+settling error read from its transient, and adds its offset and noise
+referred to the input. The second stage samples the output on its bottom
+plates with its own kT/C, sets them to VREFP and steps the higher side down,
+and the correction gives CODE = 32 D1 + D2 - 16. The first-stage resolution
+M1 is a parameter, with the second stage taking 11 - M1 bits.
+
+The ``model`` bench sets the parameters at each corner from block runs of the
+transistor netlists that sign-off supplies at that corner. They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - Unit capacitors and their groups
+     - Units counted by bottom-plate net in ``s1_dac`` and ``s2_dac`` and Cf
+       units in the extracted ``ra_core``, each unit's capacitance from an AC
+       run of one cap_cmim of the size read
+   * - Top-plate parasitics
+     - AC run of each stage's top plate as it is released, with the
+       comparator, the amplifier's isolation switches and the wire loads
+   * - Unit mismatch
+     - The kit's ngspice model of cap_cmim, 1 % over the square root of the
+       area in um^2, so 0.20 % for the 5 x 5 um first-stage unit and 0.38 %
+       for the 2.6 x 2.6 um second-stage unit
+   * - Residue gain, settling and offset
+     - Transient of stage 1, the amplifier and stage 2 at full-scale residue
+       of both signs, the ``residue`` bench's circuit, with the output read at
+       the end of amplification and one and two periods before it
+   * - Amplifier noise (estimate)
+     - ``.noise`` of the amplifier held in amplification with its loads,
+       output noise integrated from 1 MHz to 10 GHz and referred to the input
+       by the residue gain
+   * - Comparator noise (estimate)
+     - The ``comparator_noise`` bench's estimate from ``.noise`` along the
+       preamplifier's integration, at 0.6 V for stage 1 and 1.08 V for stage 2
+   * - Comparator offsets
+     - One fixed-seed draw at the specification's limit of 4 mV sigma for
+       each comparator, because a corner run has no mismatch
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every noise figure of the model is an estimate from ``.noise``.
+The amplifier's noise below 1 MHz is left out because the offset nulling
+removes most of it in each reset. The kT/C of the nulling capacitors, about 16 uV
+at the converter's input against 85 uV of the first stage's kT/C at tt, is
+left out too. SNDR comes from a coherent record of 4096 codes
+with 921 cycles at -1 dBFS (0.4497 MHz), and DNL and INL from a ramp of 1024
+hits a code on the same converter, with noise, and the INL against the best
+straight line. The seed is fixed.
+
+The ``converter`` bench runs the same model at its own corner from its own
+block runs, without the noise and mismatch that its transient lacks, at its
+eight DC inputs, and prints the largest difference in code as
+``model_gap_lsb``.
+
+The parameters that the ``model`` bench read at each corner in the same
+sign-off run are listed below, with the figures that the model gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter or figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - First-stage unit (fF)
+     - 38.30
+     - 42.04
+     - 42.07
+     - 34.56
+   * - First-stage top-plate parasitic (fF)
+     - 83.6
+     - 88.4
+     - 88.7
+     - 78.3
+   * - Second-stage unit (fF)
+     - 10.56
+     - 11.57
+     - 11.58
+     - 9.55
+   * - Second-stage top-plate parasitic (fF)
+     - 42.3
+     - 44.2
+     - 44.1
+     - 39.8
+   * - Residue gain at the end of amplification
+     - 15.889
+     - 15.889
+     - 15.868
+     - 15.860
+   * - Gain error against the capacitor ratio (%)
+     - 0.692
+     - 0.696
+     - 0.823
+     - 0.873
+   * - Settling error (%)
+     - 0.000002
+     - 0.0004
+     - 0.0017
+     - 0.000002
+   * - Amplifier offset at the input (uV)
+     - 5.6
+     - 0.8
+     - 3.2
+     - 11.6
+   * - Amplifier noise at the input, estimate (uV rms)
+     - 65.5
+     - 72.8
+     - 78.2
+     - 76.7
+   * - First-stage comparator noise, estimate (uV rms)
+     - 142
+     - 109
+     - 178
+     - 194
+   * - Second-stage comparator noise, estimate (uV rms)
+     - 210
+     - 213
+     - 298
+     - 241
+   * - SNDR at -1 dBFS, 0.45 MHz (dB)
+     - 59.79
+     - 59.81
+     - 59.54
+     - 59.46
+   * - Largest DNL magnitude (LSB)
+     - 0.417
+     - 0.432
+     - 0.432
+     - 0.434
+   * - Largest INL magnitude (LSB)
+     - 0.268
+     - 0.268
+     - 0.287
+     - 0.294
+
+The comparator offsets drawn at the specification's limit are 1.38 mV for the
+first stage and 3.29 mV for the second at every corner, since the seed is
+fixed. The gain error of about 0.7 to 0.9 % comes mostly from the coupling
+across Cf on the extracted core (0.52 % of Cf) and from the amplifier's
+finite gain. It leaves the codes of the eight DC inputs where the transistors
+put them, within 0 LSB at every corner.
+
+8 Stage-resolution study
+========================
+
+The study of "Analysis and optimization of the two-stage pipelined SAR
+ADCs" (Shen and Zhu), section 3.1, is repeated with the model for a 10-bit
+converter whose first stage has M1 = 4 to 7 bits, both stages with the same
+unit, a unit mismatch of 1 %, no parasitic, gain error or noise, and 200
+trials with a fixed seed. The spread is the standard deviation over trials of
+each code's DNL and INL (against the best straight line), and the table gives
+its largest value over the codes. The bound of equation 7 with r = 1/sqrt(2)
+for Vcm-based switching, sigma_u/C_u < sqrt(2) / 2^(N + 1 - M1/2), is given
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - M1 (bits)
+     - DNL spread (LSB)
+     - INL spread (LSB)
+     - Bound on sigma_u/C_u (%)
+   * - 4
+     - 0.677
+     - 0.842
+     - 0.28
+   * - 5
+     - 0.571
+     - 0.645
+     - 0.39
+   * - 6
+     - 0.444
+     - 0.445
+     - 0.55
+   * - 7
+     - 0.345
+     - 0.346
+     - 0.78
+
+Both spreads fall as M1 grows, as the bound predicts, and the bound is 0.39 %
+for the five-bit first stage of Kudova. Its 5 x 5 um unit has 0.20 % from the
+kit's model, within that bound. The table was made by
+``python3 doc/plots.py``, which calls ``kudova.model.resolution_study`` and
+prints it, and the test ``tests/test_model.py`` repeats the study in
+``make test`` and requires both spreads to fall with M1.
+
+.. image:: stage_resolution.png
+
+9 Logic and flow
+================
+
+``kudova_ctrl`` is checked by a self-checking testbench in Verilator against a
+reference model written from the frame schedule of section 3. It drives all
+2048 pairs of first- and second-stage decision patterns through the
+correction, both clipping ends, PD raised at eight clock phases and the two
+dropped codes after each wake, and compares every output at both phases of
+every cycle. A reset test in Icarus counts every output bit that is X or Z at
+any clock edge after PD first rises. Both run in the ``logic`` bench.
+
+The ``flow`` bench takes ``kudova_ctrl`` through the kit's stock OpenROAD flow
+on sg13g2_stdcell, repaired at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners. Each corner is then timed alone on the routed layout
+with OpenRCX parasitics and a 5 % derate on cell and net delays. A 45 % duty
+cycle is covered by a setup uncertainty of 5 % of the period. The logic's
+power is read at the typical Liberty corner with the activity of a
+gate-level simulation of ten frames, whose outputs equal the RTL's at every
+clock edge.
+
+The figures of the same sign-off run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Logic bench failures over 1,263,617 checks
+     - 0
+   * - Unknown output bits after reset, 44 bits at 676 clock edges
+     - 0
+   * - Setup slack, slow and fast corners (ns)
+     - 1.910 and 3.094
+   * - Hold slack, slow and fast corners (ns)
+     - 0.645 and 0.207
+   * - Detailed-route violations
+     - 0
+   * - Slew, capacitance and fanout violations at either corner
+     - 0
+   * - Logic power at 2 MS/s, typical corner (mW)
+     - 0.239
+
+10 Drawn core
+=============
+
+The residue amplifier's core ``ra_core`` is drawn by one Magic script: a
+common-centroid input pair with its cascodes, matched loads, the second
+stage, the Miller and nulling devices, the CMFB capacitors and Cf as
+cap_cmim units identical to the DAC's unit, in a ring of dummies. Every
+whole-converter bench simulates its extraction.
+
+.. image:: ra_core_layout.png
+
+11 Open items
+=============
+
+The bootstrap stress row of section 5 is unmet, with its figures in the list
+of open items, ``signoff/pending``. The residue row of the drawn core's own
+configuration is met on the extracted core, but sign-off holds it open
+because the other leaves of its bench are not drawn yet. Runs too long for CI
+are make targets recorded in the design notes.
