@@ -12,13 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from kudova import comparator_noise, model, post
+from kudova import comparator_noise, model
 from kudova.measure import MeasureError
+from kudova.whole import ERRORS
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open",
-                    re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.M)
 INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
 SUPPLIES = re.compile(r"\s+(vdd|vddd)\s*=\s*\S+", re.I)
@@ -264,14 +263,7 @@ def measure(header, netlist, folder, temperature, noise=True):
     if noise:
         output_noise = figures(logs["amplifier"], ["output_noise"])["output_noise"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        place = folder / "comparator"
-        data = post.read_columns(place / "path.txt", 18)
-        time = data[:, 0]
-        clock, dp1, dn1, rp1, rn1, dp2, dn2, rp2, rn2 = (data[:, 2 * index + 1] for index in range(9))
-        first, _ = comparator_noise.estimate(time, clock, dp1, dn1, rp1 - rn1,
-                                             comparator_noise.spectra(place / "first.txt"), vdd)
-        second, _ = comparator_noise.estimate(time, clock, dp2, dn2, rp2 - rn2,
-                                              comparator_noise.spectra(place / "second.txt"), vdd)
+        (first, _), (second, _) = comparator_noise.folder_estimates(folder / "comparator", vdd)
         parameters = replace(parameters, amplifier_noise=output_noise / gain,
                              comparator1_noise=first, comparator2_noise=second)
         found.update({

@@ -107,3 +107,14 @@ def estimate(time, clock, dp, dn, split, levels, vdd):
                         for _, _, frequency, noise in levels])
     rms = path_noise(time[inside], (dp[inside] + dn[inside]) / 2, held, gm, density)
     return rms, window
+
+
+def folder_estimates(place, vdd):
+    """Estimates and windows of the first- and second-stage copies from the
+    files that the comparator noise deck writes in its run folder."""
+    data = post.read_columns(place / "path.txt", 18)
+    time = data[:, 0]
+    clock, dp1, dn1, rp1, rn1, dp2, dn2, rp2, rn2 = (data[:, 2 * index + 1] for index in range(9))
+    first = estimate(time, clock, dp1, dn1, rp1 - rn1, spectra(place / "first.txt"), vdd)
+    second = estimate(time, clock, dp2, dn2, rp2 - rn2, spectra(place / "second.txt"), vdd)
+    return first, second
