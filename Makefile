@@ -10,7 +10,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type m
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists cosim layouts test sine model logic flow datasheet clean recorded mismatch crossings \
-        wake-phases switches
+        wake-phases switches overlap
 
 all: netlists cosim layouts
 
@@ -18,7 +18,7 @@ all: netlists cosim layouts
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(LEAVES:%=build/%.spice) $(PARENTS:%=build/%.spice) build/kudova.spice
+netlists: $(LEAVES:%=build/%.spice) $(PARENTS:%=build/%.spice) build/kudova.spice build/leaves.spice
 
 # xschem writes a bus port of the top cell as one comma-joined word.
 build/%.spice: sch/%.sch $(wildcard sch/*.sym) | build/.home
@@ -27,18 +27,29 @@ build/%.spice: sch/%.sch $(wildcard sch/*.sym) | build/.home
 	@grep -q '^\*\*\.subckt' $@ || { echo "no subcircuit in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
-# A level above the leaves keeps only its own subcircuit, uncommented, since
-# every bench takes the leaves from the sign-off netlist. The top level
-# carries the residue amplifier's own level too. $(1) is the cell, and $(2)
-# lets an exit code of xschem through.
+# The subcircuit of cell $(1) in netlist $(2), uncommented
+plain = sed -n '/^\*\*\.subckt $(1) /,/^\*\*\.ends/p' $(2) \
+	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends $(1)/'
+
+# A level above the leaves keeps only its own subcircuit, since every bench
+# takes the leaves from the sign-off netlist. The top level carries the
+# residue amplifier's own level too. $(1) is the cell, and $(2) lets an exit
+# code of xschem through.
 define upper_level
 	rm -f build/top/$(1).spice
 	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $< $(2)
 	@grep -q '^\*\*\.ends' build/top/$(1).spice || { echo "build/top/$(1).spice is cut short"; exit 1; }
 	@! grep -q 'IS MISSING' build/top/$(1).spice || { grep 'IS MISSING' build/top/$(1).spice; exit 1; }
-	sed -n '/^\*\*\.subckt $(1) /,/^\*\*\.ends/p' build/top/$(1).spice \
-	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends $(1)/' > $@
+	$(call plain,$(1),build/top/$(1).spice) > $@
 endef
+
+# Every leaf as a plain subcircuit, for the decks of a drawn block's own
+# configuration: sign-off drops the copies of the cells that it lists.
+build/leaves.spice: $(LEAVES:%=build/%.spice)
+	rm -f $@.new
+	$(foreach leaf,$(LEAVES),$(call plain,$(leaf),build/$(leaf).spice) >> $@.new;)
+	@test $$(grep -c '^\.ends' $@.new) -eq $(words $(LEAVES)) || { echo "$@ lacks a leaf"; exit 1; }
+	mv $@.new $@
 
 build/residue_amp.spice: sch/residue_amp.sch sch/ra_core.sch sch/ra_switch.sch $(wildcard sch/*.sym) | build/.home
 	$(call upper_level,residue_amp)
@@ -128,7 +139,7 @@ datasheet:
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs
 BLOCKS    := residue loop amp_offset offset offset2 range2 comparator_noise stress switches sleep
 
-recorded: mismatch crossings wake-phases switches
+recorded: mismatch crossings wake-phases switches overlap
 
 mismatch: all
 	signoff sim signoff/recorded/mismatch.toml converter --corner tt --samples 4 --out build/recorded/mismatch_tt
@@ -145,6 +156,9 @@ wake-phases: all
 switches: all
 	signoff sim signoff/kudova.toml switches --corner ss_cold,tt,ss_hot,ff_hot --out build/recorded/switches
 	signoff sim signoff/kudova.toml amp_switches --corner ss_cold,tt,ss_hot,ff_hot --schematic --out build/recorded/amp_switches
+
+overlap: all
+	signoff sim signoff/kudova.toml overlap --corner ss_cold,ff_hot --out build/recorded/overlap
 
 clean:
 	rm -rf build

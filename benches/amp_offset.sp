@@ -11,18 +11,13 @@
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vinps) v(vinns)
-save v(xs1p.bot4) v(xs1p.bot3) v(xs1p.bot2) v(xs1p.bot1) v(xs1p.bot0) v(xs1p.botd)
-save v(xs1n.bot4) v(xs1n.bot3) v(xs1n.bot2) v(xs1n.bot1) v(xs1n.bot0) v(xs1n.botd)
-tran 0.1n 500n 0 1n
+save v(residue_error)
+tran 0.1n 486n 0 1n
 
 * ------------------------------------------------------------------------------
 * Output error referred to the converter input
 * ------------------------------------------------------------------------------
-let dacp = (16*v(xs1p.bot4) + 8*v(xs1p.bot3) + 4*v(xs1p.bot2) + 2*v(xs1p.bot1) + v(xs1p.bot0) + v(xs1p.botd)) / 32
-let dacn = (16*v(xs1n.bot4) + 8*v(xs1n.bot3) + 4*v(xs1n.bot2) + 2*v(xs1n.bot1) + v(xs1n.bot0) + v(xs1n.botd)) / 32
-let error = (v(outp) - v(outn)) - 16 * ((v(vinps) - v(vinns)) - (dacp - dacn))
-meas tran error_end find error at=484.375n
+meas tran error_end find v(residue_error) at=484.375n
 let offset_mv = 1000 * error_end / 16
 echo "offset_mv = $&offset_mv"
 .endc

@@ -47,24 +47,12 @@ VDN2   dn2      0      0
 * ------------------------------------------------------------------------------
 * Amplifier and its loads
 * ------------------------------------------------------------------------------
-* The two leaves are wired here as in residue_amp, except that the offset
-* nulling loop is broken between the switches and the nulling gates: DC
-* through 1 Mohm, AC from its own source through 1 uF. The switch side keeps
-* a replica of the gate capacitor.
+* The two leaves are wired here as in residue_amp, except that the nulling
+* switches (azsp, azsn) and the nulling gates (azp, azn) are left apart, to
+* be joined or broken by the deck.
 XCORE   vdda 0 xp xn outp outn fp fn azp azn ctrl rap ran rbp rbn vbn vbp vbpc pdn pdp ra_core
 XSWITCH vdda 0 inp inn xp xn outp outn fp fn azsp azsn ctrl rap ran rbp rbn vcm pdn pdp vbn hold rst amp
 + refresh pd ra_switch
-XCZP    azsp 0 cap_cmim w=10e-6 l=10e-6 m=1
-XCZN    azsn 0 cap_cmim w=10e-6 l=10e-6 m=1
-RBZP    azsp azp 1meg noisy=0
-RBZN    azsn azn 1meg noisy=0
-CBZP    azp  azacp 1u
-CBZN    azn  azacn 1u
-VAZP    azacp 0 dc 0 ac 0
-VAZN    azacn 0 dc 0 ac 0
-* the switch side has no other DC path while the nulling switches are open
-RZDP    azsp vcm 10meg noisy=0
-RZDN    azsn vcm 10meg noisy=0
 
 * Stage 1 holds code 16 with its input switches open, stage 2 samples on its
 * bottom plates, as during amplification.

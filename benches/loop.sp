@@ -5,6 +5,7 @@
 .param vdd=1.2 vddd=1.2
 
 .include amplify_circuit.sp
+.include nulling_break.sp
 
 .control
 set num_threads=1

@@ -11,20 +11,15 @@
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vinps) v(vinns) v(xamp.xcore.o1p) v(xamp.xcore.o1n)
-save v(xs1p.bot4) v(xs1p.bot3) v(xs1p.bot2) v(xs1p.bot1) v(xs1p.bot0) v(xs1p.botd)
-save v(xs1n.bot4) v(xs1n.bot3) v(xs1n.bot2) v(xs1n.bot1) v(xs1n.bot0) v(xs1n.botd)
-tran 0.1n 1500n 0 0.5n
+save v(residue_error) v(outp) v(outn) v(xamp.xcore.o1p) v(xamp.xcore.o1n)
+tran 0.1n 1500n 0 1n
 
 * ------------------------------------------------------------------------------
-* Error against 16 x (VIN - VDAC)
+* Error at the end of each amplification
 * ------------------------------------------------------------------------------
-let dacp = (16*v(xs1p.bot4) + 8*v(xs1p.bot3) + 4*v(xs1p.bot2) + 2*v(xs1p.bot1) + v(xs1p.bot0) + v(xs1p.botd)) / 32
-let dacn = (16*v(xs1n.bot4) + 8*v(xs1n.bot3) + 4*v(xs1n.bot2) + 2*v(xs1n.bot1) + v(xs1n.bot0) + v(xs1n.botd)) / 32
-let error = (v(outp) - v(outn)) - 16 * ((v(vinps) - v(vinns)) - (dacp - dacn))
 let stage1 = (v(xamp.xcore.o1p) + v(xamp.xcore.o1n)) / 2
-meas tran error_pos find error at=984.375n
-meas tran error_neg find error at=1484.375n
+meas tran error_pos find v(residue_error) at=984.375n
+meas tran error_neg find v(residue_error) at=1484.375n
 meas tran out_pos find v(outp) at=984.375n
 meas tran outn_pos find v(outn) at=984.375n
 meas tran outp_neg find v(outp) at=1484.375n

@@ -3,12 +3,14 @@
 * ==============================================================================
 * Included by a deck that sets vdd, vddd, vcm and the DC input vin.
 
+.include ../build/leaves.spice
 .include ../build/residue_amp.spice
+.include residue_error.sp
 
-* PD leaves the top plates, the OTA inputs and Cf's output plates floating,
-* which stalls the operating point on some mismatch samples. Each of them is
-* tied to VCM through 1 Gohm, which moves a residue by under 10 uV, and they
-* start there.
+* The TOPS controls start low, so the top plates of both stages float at the
+* operating point, which stalled on some mismatch samples. They and the
+* amplifier's inner plates, which PD parks, are tied to VCM through 1 Gohm,
+* which moves a residue by under 10 uV, and they start there.
 .option rshunt=1e12
 .nodeset v(xamp.xp)=0.6 v(xamp.xn)=0.6 v(xamp.fp)=0.6 v(xamp.fn)=0.6 v(topp)=0.6 v(topn)=0.6
 + v(top2p)=0.6 v(top2n)=0.6 v(outp)=0.6 v(outn)=0.6 v(xamp.azp)=0.6 v(xamp.azn)=0.6 v(xamp.ctrl)=0.6
@@ -74,6 +76,10 @@ XCW5      top2p    0      cparasitic C=10f
 XCW6      top2n    0      cparasitic C=10f
 XCW7      vgp      0      cparasitic C=15f
 XCW8      vgn      0      cparasitic C=15f
+
+* Residue error at the amplifier output
+XERROR    outp outn vinps vinns xs1p.bot4 xs1p.bot3 xs1p.bot2 xs1p.bot1 xs1p.bot0 xs1p.botd
++ xs1n.bot4 xs1n.bot3 xs1n.bot2 xs1n.bot1 xs1n.bot0 xs1n.botd residue_error residue_error
 
 * ------------------------------------------------------------------------------
 * Controls, 200 ps edges at VDDD level

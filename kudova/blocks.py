@@ -53,8 +53,20 @@ def flatten(path, seen=()):
     return "\n".join(lines) + "\n"
 
 
+def without_cells(text, names):
+    """The text without its own subcircuits of the named cells."""
+    for name in names:
+        text = re.sub(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n", "", text, flags=re.I | re.M | re.S)
+    return text
+
+
 def compose(bench, header, netlist, changes=None):
-    text = flatten(bench)
+    """The bench with the sign-off header and netlist, whose cells replace
+    the bench's own copies, as sign-off does for a deck."""
+    if not Path(netlist).is_file():
+        raise MeasureError(f"{netlist} is missing")
+    listed = re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)
+    text = without_cells(flatten(bench), listed)
     for old, new in (changes or {}).items():
         if old not in text:
             raise MeasureError(f"{Path(bench).name} holds no '{old}'")
@@ -209,6 +221,7 @@ def measure(header, netlist, folder, temperature, noise=True):
     }
     if noise:
         decks["amplifier"] = compose(BENCHES / "model" / "amplifier_noise.sp", header, netlist)
+        decks["nulling"] = compose(BENCHES / "model" / "nulling_noise.sp", header, netlist)
         decks["comparator"] = compose(BENCHES / "comparator_noise.sp", header, netlist)
     logs = simulate(decks, folder)
 
@@ -261,14 +274,32 @@ def measure(header, netlist, folder, temperature, noise=True):
 
     # Noise, each an estimate from .noise
     if noise:
-        output_noise = figures(logs["amplifier"], ["output_noise"])["output_noise"]
+        amplifier = figures(logs["amplifier"], ["output_noise", "gm_ratio", "feedback"])
+        held = figures(logs["nulling"], ["hold_noise"])["hold_noise"]
+        amplifying = amplifier["output_noise"] / gain
+        nulling = held_noise(held, amplifier["gm_ratio"], amplifier["feedback"], expected)
         vdd = float(os.environ["SIGNOFF_VDD"])
         (first, _), (second, _) = comparator_noise.folder_estimates(folder / "comparator", vdd)
-        parameters = replace(parameters, amplifier_noise=output_noise / gain,
+        parameters = replace(parameters, amplifier_noise=math.hypot(amplifying, nulling),
                              comparator1_noise=first, comparator2_noise=second)
         found.update({
+            "amplifying_noise_estimate_uv": 1e6 * amplifying,
+            "nulling_hold_noise_estimate_mv": 1e3 * held,
+            "nulling_gm_ratio": amplifier["gm_ratio"],
+            "nulling_ctotal_ratio": 1 / (expected * amplifier["feedback"]),
+            "nulling_noise_estimate_uv": 1e6 * nulling,
             "amplifier_noise_estimate_uv": 1e6 * parameters.amplifier_noise,
             "comparator1_noise_estimate_uv": 1e6 * first,
             "comparator2_noise_estimate_uv": 1e6 * second,
         })
     return parameters, found
+
+
+def held_noise(held, ratio, feedback, nominal):
+    """The differential noise held on the nulling gates at the end of reset,
+    at the converter input: it acts at the OTA input as ratio times itself,
+    reaches the output through Ctotal/Cf (1/feedback) and the input through
+    the nominal residue gain."""
+    if not 0 < ratio < 1 or not 0 < feedback < 1 or held < 0 or nominal <= 0:
+        raise MeasureError(f"nulling figures out of range: held {held:g}, ratio {ratio:g}, feedback {feedback:g}")
+    return held * ratio / (nominal * feedback)

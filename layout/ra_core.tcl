@@ -219,7 +219,10 @@ foreach {sx sy} {-1 1 1 1 -1 -1 1 -1} {
 pin XP m6 -3.92 22.14
 pin XN m6 3.92 22.14
 
-# drop to Metal3 above the array; XP and XN cross there on Metal4
+# drop to Metal3 above the array. XP and XN each run on the upper track, next
+# to VBN, from the outer drop to the middle and on the lower track from the
+# inner drop, so that both see VBN alike. They cross in the middle, XP on
+# Metal4.
 foreach x {-23.6 -9.52 9.52 23.6} {
     pad via5 $x 38.5 1.0 1.0
     pad m5 $x 38.5 1.64 1.64
@@ -228,11 +231,15 @@ foreach x {-23.6 -9.52 9.52 23.6} {
 }
 vw m4 -23.6 38.5 41.6 0.4
 vw m4 -9.52 38.5 40.6 0.4
-vw m4 9.52 38.5 41.6 0.4
-vw m4 23.6 38.5 40.6 0.4
-hw m3 40.6 -9.52 23.6 0.4
-hw m3 41.6 -23.6 9.52 0.4
-foreach {x y} {-23.6 41.6 -9.52 40.6 9.52 41.6 23.6 40.6} { via 3 $x $y }
+vw m4 9.52 38.5 40.6 0.4
+vw m4 23.6 38.5 41.6 0.4
+hw m3 41.6 -23.6 -0.5 0.4
+vw m3 -0.5 40.6 41.6 0.4
+hw m3 40.6 -0.5 9.52 0.4
+hw m3 40.6 -9.52 -1.35 0.4
+hw m4 41.6 -1.35 0.5
+hw m3 41.6 0.5 23.6 0.4
+foreach {x y} {-23.6 41.6 -9.52 40.6 9.52 40.6 23.6 41.6 0.5 41.6} { via 3 $x $y }
 
 # ------------------------------------------------------------------------------
 # Input pair and cascodes: nested cross-quads
@@ -311,7 +318,7 @@ hw m3 53.95 -3.9 0.5
 foreach {x y} {-0.5 53.3 3.9 53.3 -3.9 53.95 0.5 53.95} { via 3 $x $y }
 
 # inputs: each net reaches one lower and one upper input half
-foreach {x y1 name side} {-2.2 41.6 MIN1a top -1.35 40.6 MIN2b bot 2.2 40.6 MIN2a top 1.35 41.6 MIN1b bot} {
+foreach {x y1 name side} {-2.2 41.6 MIN1a top -1.35 40.6 MIN2b bot 2.2 41.6 MIN2a top 1.35 40.6 MIN1b bot} {
     set y2 [gate $name $side $x]
     stack $x $y2 2 4
     vw m4 $x $y1 $y2

@@ -123,13 +123,47 @@ def test_flatten_writes_in_includes_and_drops_supplies(tmp_path):
 
 def test_compose_puts_header_and_netlist_after_the_title(tmp_path):
     (tmp_path / "bench.sp").write_text("* bench\n.param width=5u\n.end\n")
-    text = blocks.compose(tmp_path / "bench.sp", "/h.spice", "/n.spice", {".param width=5u": ".param width=4u"})
-    assert text.splitlines()[:4] == ["* bench", '.include "/h.spice"', '.include "/n.spice"', ".param width=4u"]
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt cell a b\nR1 a b 1k\n.ends cell\n")
+    text = blocks.compose(tmp_path / "bench.sp", "/h.spice", netlist, {".param width=5u": ".param width=4u"})
+    assert text.splitlines()[:4] == ["* bench", '.include "/h.spice"', f'.include "{netlist}"', ".param width=4u"]
     with pytest.raises(MeasureError):
-        blocks.compose(tmp_path / "bench.sp", "/h.spice", "/n.spice", {".param length=5u": ""})
+        blocks.compose(tmp_path / "bench.sp", "/h.spice", netlist, {".param length=5u": ""})
+    with pytest.raises(MeasureError):
+        blocks.compose(tmp_path / "bench.sp", "/h.spice", tmp_path / "none.spice")
+
+
+def test_compose_drops_the_bench_copies_of_the_netlist_cells(tmp_path):
+    (tmp_path / "leaves.spice").write_text(
+        ".subckt cell a b\nR1 a b 1k\n.ends cell\n.subckt other a\nR2 a 0 2k\n.ends other\n"
+        ".SUBCKT cellar a\nR3 a 0 3k\n.ENDS cellar\n")
+    (tmp_path / "bench.sp").write_text("* bench\n.include leaves.spice\nX1 n1 n2 cell\n.end\n")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* extracted\n.subckt cell a b\nC1 a b 1f\n.ends cell\n")
+    lines = blocks.compose(tmp_path / "bench.sp", "/h.spice", netlist).splitlines()
+    assert "R1 a b 1k" not in lines and ".ends cell" not in lines
+    assert "R2 a 0 2k" in lines and "R3 a 0 3k" in lines and "X1 n1 n2 cell" in lines
 
 
 def test_a_missing_include_fails(tmp_path):
     (tmp_path / "bench.sp").write_text("* bench\n.include nowhere.sp\n.end\n")
     with pytest.raises(MeasureError):
         blocks.flatten(tmp_path / "bench.sp")
+
+
+# -----------------------------------------------------------------------------
+# Noise held by the offset nulling
+# -----------------------------------------------------------------------------
+
+def test_held_noise_reaches_the_input_through_ratio_and_feedback():
+    # 1.27 mV held, k of 0.065 and a feedback factor of 1/20: 1.27m * 0.065 * 20 / 16
+    assert blocks.held_noise(1.27e-3, 0.065, 0.05, 16) == pytest.approx(103.1875e-6, rel=1e-9)
+    assert blocks.held_noise(1.27e-3, 0.13, 0.05, 16) == pytest.approx(2 * 103.1875e-6, rel=1e-9)
+    assert blocks.held_noise(1.27e-3, 0.065, 0.1, 16) == pytest.approx(103.1875e-6 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("held, ratio, feedback", [(-1e-3, 0.065, 0.05), (1e-3, -0.065, 0.05), (1e-3, 0.065, 0),
+                                                   (1e-3, 15.4, 0.05), (1e-3, 0.065, 20)])
+def test_held_noise_refuses_figures_out_of_range(held, ratio, feedback):
+    with pytest.raises(MeasureError):
+        blocks.held_noise(held, ratio, feedback, 16)
