@@ -85,6 +85,7 @@ set devices = (
 + xbsp.cq    xbsp.sq    vss        xbsp.sq    vss
 + xbsp.mip7  xbsp.sbod  xbsp.sq    vdda       vdda
 + xbsp.min7  xbsp.sbod  xbsp.sq    vss        vss
++ xbsp.cd    xbsp.sbod  vss        xbsp.sbod  vss
 + xbsp.mip4  xbsp.sc    sample1    vdda       vdda
 + xbsp.min4  xbsp.sc    sample1    vss        vss
 + xbsp.cc    xbsp.sc    vss        xbsp.sc    vss
@@ -104,6 +105,7 @@ set devices = (
 + xbsp.mxv   xbsp.x     vgp        vinp       xbsp.b
 + xbsp.cx    xbsp.x     vss        xbsp.x     vss
 + xbsp.mvb   vgp        xbsp.x     xbsp.b     xbsp.b
++ xbsp.cgt   xbsp.t     vgp        xbsp.t     vgp
 + xbsn.mip1  xbsn.sb    sample1    vdda       vdda
 + xbsn.min1  xbsn.sb    sample1    vss        vss
 + xbsn.csb   xbsn.sb    vss        xbsn.sb    vss
@@ -118,6 +120,7 @@ set devices = (
 + xbsn.cq    xbsn.sq    vss        xbsn.sq    vss
 + xbsn.mip7  xbsn.sbod  xbsn.sq    vdda       vdda
 + xbsn.min7  xbsn.sbod  xbsn.sq    vss        vss
++ xbsn.cd    xbsn.sbod  vss        xbsn.sbod  vss
 + xbsn.mip4  xbsn.sc    sample1    vdda       vdda
 + xbsn.min4  xbsn.sc    sample1    vss        vss
 + xbsn.cc    xbsn.sc    vss        xbsn.sc    vss
@@ -137,6 +140,7 @@ set devices = (
 + xbsn.mxv   xbsn.x     vgn        vinn       xbsn.b
 + xbsn.cx    xbsn.x     vss        xbsn.x     vss
 + xbsn.mvb   vgn        xbsn.x     xbsn.b     xbsn.b
++ xbsn.cgt   xbsn.t     vgn        xbsn.t     vgn
 + xs1p.mi4   vinp       vgp        xs1p.bot4  xs1p.wi
 + xs1p.mi3   vinp       vgp        xs1p.bot3  xs1p.wi
 + xs1p.mi2   vinp       vgp        xs1p.bot2  xs1p.wi
@@ -194,12 +198,12 @@ end
 let vdda_v = vecmax(v(vdda))
 let largest_v = largest
 let margin_mv = 1000 * (vdda_v - largest)
-if rows eq 84
+if rows eq 88
   echo "largest_v = $&largest_v"
   echo "margin_mv = $&margin_mv"
   echo "largest across $where"
 else
-  echo "Error: the device list holds $&rows rows, not 84, so no margin is printed"
+  echo "Error: the device list holds $&rows rows, not 88, so no margin is printed"
 end
 .endc
 

@@ -337,7 +337,7 @@ T {series pull-up} 60 3470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3420 0 0 {name=MGAMPPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3450 0 1 {name=l197 lab=MGAMP_M}
 C {lab_pin.sym} 380 3420 0 0 {name=l198 lab=PDP}
-C {lab_pin.sym} 420 3390 0 1 {name=l199 lab=AMPON}
+C {lab_pin.sym} 420 3390 0 1 {name=l199 lab=MGAMP_M2}
 C {lab_pin.sym} 420 3420 0 1 {name=l200 lab=VDDA}
 T {series pull-up} 340 3470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 3420 0 0 {name=MGAMPNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -364,6 +364,18 @@ C {lab_pin.sym} 1500 3420 0 0 {name=l214 lab=AMPON}
 C {lab_pin.sym} 1540 3450 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1540 3420 0 1 {name=l216 lab=VSS}
 T {driver, small sleep leak} 1460 3470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3420 0 0 {name=MGAMPPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3450 0 1 {name=l321 lab=MGAMP_M2}
+C {lab_pin.sym} 1780 3420 0 0 {name=l322 lab=RSTON}
+C {lab_pin.sym} 1820 3390 0 1 {name=l323 lab=AMPON}
+C {lab_pin.sym} 1820 3420 0 1 {name=l324 lab=VDDA}
+T {series pull-up, AMP waits for reset off} 1740 3470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3420 0 0 {name=MGAMPNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 3390 0 1 {name=l325 lab=AMPON}
+C {lab_pin.sym} 2060 3420 0 0 {name=l326 lab=RSTON}
+C {lab_pin.sym} 2100 3450 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 2100 3420 0 1 {name=l328 lab=VSS}
+T {RSTON holds AMPON low} 2020 3470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 3640 0 0 {name=MGHOLDPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 3670 0 1 {name=l217 lab=VDDA}
 C {lab_pin.sym} 100 3640 0 0 {name=l218 lab=HOLD}
