@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kudova import blocks, measure, model, whole  # noqa: E402
 
 INPUTS = [-0.45, -0.3214, -0.1929, -0.0643, 0.0643, 0.1929, 0.3214, 0.45]
-SEGMENTS = 2
+SEGMENTS = 1
 
 
 def sources(inputs):

@@ -12,7 +12,7 @@ from kudova import measure, whole  # noqa: E402
 
 RECORD = 32
 CYCLES = 7
-SEGMENTS = 8
+SEGMENTS = 4
 FREQUENCY = CYCLES / RECORD / whole.FRAME
 AMPLITUDE = 0.5 * 10 ** (-1 / 20)
 
