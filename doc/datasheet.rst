@@ -419,10 +419,17 @@ below.
      - Transient of stage 1, the amplifier and stage 2 at full-scale residue
        of both signs, the ``residue`` bench's circuit, with the output read at
        the end of amplification and one and two periods before it
-   * - Amplifier noise (estimate)
+   * - Amplifier noise in amplification (estimate)
      - ``.noise`` of the amplifier held in amplification with its loads,
        output noise integrated from 1 MHz to 10 GHz and referred to the input
        by the residue gain
+   * - Nulling noise held at the end of reset (estimate)
+     - ``.noise`` of the amplifier held in reset with its nulling loop
+       closed, the differential noise on the nulling gates integrated from
+       1 MHz to 10 GHz. It is referred to the input through the gm ratio k of
+       the nulling and input pairs and Ctotal/(16 Cf), both read by AC runs
+       of the amplifier in amplification, and added to the amplifier's noise
+       in quadrature
    * - Comparator noise (estimate)
      - The ``comparator_noise`` bench's estimate from ``.noise`` along the
        preamplifier's integration, at 0.6 V for stage 1 and 1.08 V for stage 2
@@ -432,10 +439,13 @@ below.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every noise figure of the model is an estimate from ``.noise``.
-The amplifier's noise below 1 MHz is left out because the offset nulling
-removes most of it in each reset. The kT/C of the nulling capacitors, about 16 uV
-at the converter's input against 85 uV of the first stage's kT/C at tt, is
-left out too. SNDR comes from a coherent record of 4096 codes
+The nulling loop stays closed through reset, so at 8n its hold capacitors
+freeze the input pair's noise over the nulling loop's bandwidth, with the
+kT/C of the nulling switches, and the amplifier carries that voltage through
+amplification. This held noise is larger than the amplifier's own noise in
+amplification at every corner. Noise below 1 MHz is left out of both, because
+the same slow noise is present in reset and in amplification and cancels in
+each frame. SNDR comes from a coherent record of 4096 codes
 with 921 cycles at -1 dBFS (0.4497 MHz), and DNL and INL from a ramp of 1024
 hits a code on the same converter, with noise, and the INL against the best
 straight line. The seed is fixed.

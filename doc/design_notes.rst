@@ -121,9 +121,10 @@ analog default of 7 for every run.
 whole-converter runs were held to a 0.2 ns step, which bound most of their
 7,400 steps a microsecond. At 0.5 ns a converter segment at tt takes 42 % less
 CPU time, its eight codes are unchanged, and one code of the 32-code sine record
-moves by 1 LSB (61.6 to 61.0 dB). The residue decks step at 0.5 ns (1 ns for
-the offset bench), which moves the residue error by under 0.01 mV. The two
-configurations run side by side in CI.
+moves by 1 LSB (61.6 to 61.0 dB). The residue decks then stepped at 0.5 ns
+(1 ns for the offset bench), which moved the residue error by under 0.01 mV,
+and step at 1 ns since section 1.15. The two configurations run side by side
+in CI.
 
 1.7 Mismatch and the offset nulling loop
 ----------------------------------------
@@ -155,9 +156,11 @@ converges, and the break uses 1 MOhm and 1 uF.
 zero. It reads the source's DC value (``@vddd[dc]``) now.
 
 **The operating point of the residue decks failed on 4 of 30 mismatch
-samples.** In PD the top plates, the OTA inputs and Cf's output plates float,
-and the solver diverged. They are tied to VCM through 1 GOhm in the bench,
-which moves a residue by under 10 uV.
+samples.** The decks' TOPS controls start low, so the top plates of both
+stages float at the operating point, and the solver diverged. They are tied to
+VCM through 1 GOhm in the bench, which moves a residue by under 10 uV. (This
+note first said that PD leaves the OTA inputs and Cf's output plates floating
+too. PD parks both at VCM.)
 
 1.8 Bootstrap stress
 --------------------
@@ -187,7 +190,67 @@ source in the pull-down stack of X. The stacks are single devices now.
 their own gate-drain capacitance, so the ``stress`` margin stays 2.2 to 3.7 mV
 below zero although every boosted pair is 77 mV or more inside VDDA. Node
 capacitors and sizing brought the overshoot down from 127 mV in the old cell.
-The row is listed as unmet.
+Three more attempts followed, each run with ``signoff sim
+signoff/kudova.toml stress`` at the four corners. The table gives the margin
+of each (mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Cell before the attempts
+     - -2.44
+     - -3.67
+     - -2.31
+     - -3.47
+   * - 1, plain nodes loaded, charge-dumping devices narrowed
+     - -2.02
+     - -2.25
+     - -1.57
+     - -3.47
+   * - 2, attempt 1 with the S path restored, MVB and MBH 4 um, CGT from VG
+       to T (kept)
+     - -2.22
+     - -2.38
+     - -2.09
+     - -2.01
+   * - 3, attempt 2 with larger capacitors and hold devices
+     - -1.89
+     - -3.46
+     - -1.53
+     - -2.60
+
+**The first attempt made turn-off late at ss_cold.** A slower SC path and a
+smaller MIN5 made S fall 14.6 ns after SAMPLE, and VG fell below VIN + 0.3 V
+only after HOLD had risen. The S path was restored in the second attempt.
+
+**A load capacitor on SBOD cut its overshoot only from 3.3 to 2.2 mV at
+ss_cold.** The overshoot builds while SQ rises over about 2.5 ns, as coupling
+current through MIP7's rising resistance, so more charge storage hardly helps.
+
+**A larger MBH with a weaker MIN7 pulled SBOD 3.5 mV below VSS at ss_cold**,
+because B falling at turn-off couples through MBH's gate overlap into SBOD.
+MBH stays at 4 um and MIN7 at 1 um.
+
+**The margin at ff_hot was set by VG in the hold, not by a plain gate.** The
+first-stage bottom plates fall by 0.14 V when DN, TOPS and HOLD change together
+and kick VG 3.5 mV below VSS through the off input switches. A 6 um capacitor
+from VG to T sends the kick onto T, which loses no boost since VG follows T
+while sampling. VG and B now stay within 2.0 and 0.8 mV of VSS.
+
+The row is out of reach with this bench. A node held at a rail is kicked past
+it at every edge by gate-drain and channel charge, and no load or edge rate
+takes that to zero. The device list also holds pairs that sit at exactly
+VDDA at all times (MIP1's gate against its source in the hold, the isolated
+well against VSS), so the margin of zero is met only with no excursion at all.
+A static pull away from the rails would need 0.1 to 0.4 uA for each node
+against the 5 uA sleep limit. The row carries the three attempts as
+``out_of_reach`` and stays in the list of open items with its best figures.
+The bench lists the two new capacitors, CD and CGT, as well.
 
 **The stress bench's operating point failed at ss_cold** with the top plates
 floating. TOPS is on during its lead-in.
@@ -327,6 +390,72 @@ and PARK2 leave park at 0r. That frame's code is dropped, and the logic bench
 accepts the parked or the scheduled value there until each output's first
 scheduled edge.
 
+1.14 Held nulling noise and the drawn core alone
+------------------------------------------------
+
+**The nulling weight read no open-loop gain.** The deck named the plot of its
+first AC run ``ac1``, but the noise run before it had taken that name, so
+the second run divided by a vector that did not exist. The deck keeps the
+plot's name in a variable.
+
+**The model's residue run failed on its own error node.** The block runs scan
+each log for lines that begin with "error", and the operating point printed
+the node ``error`` of the new residue-error subcircuit. The node is named
+``residue_error``.
+
+**Stage 2 parked its bottom plates while they were still set to VREFP**, and
+sampled the amplifier output while they were still parked at VCM. SET2 and
+PARK2 change together at 7r, and PARK2 and SAMPLE2 at 9r, and the overlap run
+(section 4.5) found both pairs conducting together for 80 to 190 ps. The same
+run found that a stepped group's VREFP switch came back on at 7r while its
+VREFN switch was still on, because DN's inverted copy rose one stage after
+DN fell and SET's buffered copy fell two stages after SET. The stage-2
+drivers now gate PARK with the set switches' own drive and SAMPLE with the
+park switches' drive, and the DN inverters' pull-ups are weak, so every pair
+opens before the other closes.
+
+**RST_A and AMP were 14 ps apart at ff_hot**, a race between two paths of
+equal length, so AMPON now also waits for RSTON to fall. The gap is 163 ps.
+
+**A narrower nulling loop was tried and not taken.** The noise that the
+nulling loop holds at 8n is the input pair's noise over the nulling loop's
+bandwidth, so halving k narrows the loop and lowers it. With the auxiliary
+pair and its tail at half width on the schematic core at tt (scratch runs of
+the ``nulling_noise``, ``amplifier_noise`` and ``loop`` decks), k fell from
+0.070 to 0.034, the nulling loop crossed at 9.0 MHz instead of 18.1 MHz with
+79 deg of margin instead of 69 deg, and the held noise at the converter input
+fell from 115 to 77 uV, which takes the amplifier's total from 133 to 101 uV.
+The same offset then needs twice the voltage on the nulling gates, and the
+drawn core's auxiliary pair would have to be drawn again. At the present k
+the model's SNDR at tt is 59.2 dB, 4 dB over its row and 1 dB over the
+stretch row, so k stays at 0.07. Neither the
+nulling range at half k nor the wake-up was simulated.
+
+1.15 Run time of CI
+-------------------
+
+**A two-frame residue gain run moved a model code at ss_cold.** Reading the
+gain in frames 0 and 1 would have cut a third of the residue transient from
+every ``model`` and ``converter`` run. Frame 0 follows PD, and at ss_cold its
+CMFB has not settled, so the run read a gain of 15.832 against 15.889 and an
+offset of 110 uV at the input, and the model's code of +0.0643 V at ss_cold
+moved 1 LSB above the transistors' (``make mismatch``, section 4.1). The run
+reads frames 1 and 2 again.
+
+**A sampling-free ``amp_offset`` deck measured less than the amplifier's
+offset in the converter.** With the first stage holding VCM on both plates
+instead of sampling and converting, a sample took a third less CPU time, but
+the sigma of 30 samples fell from 0.19 to 0.11 mV at tt, because the top
+plates no longer carry the charge that sampling leaves on them. The deck
+samples and converts as before and stops at the end of amplification.
+
+The runs that stayed shorter are the ``converter`` bench in one segment of
+eight inputs and the ``sine`` bench in four segments of eight codes, which pay
+fewer wake-up frames and latency tails, and the residue decks at a 1 ns
+step, which moves the residue error by 0.3 uV at tt and takes 11 % less CPU
+time. ``.ci/run`` gives the whole converter's configuration 12 cores' worth of
+runs, so that each planted fault reruns its four corners at once.
+
 2 Departures from the plan
 ==========================
 
@@ -386,10 +515,10 @@ controls, for the output-width limit of Section 1.1.
 
 The problems below are open. None of them moves a row of the specification.
 
-**Bootstrap gate overshoot.** Plain gates in the bootstrap overshoot their
-rails by up to 3.7 mV for at most 1.4 ns (more than 1 mV), so the
-``bootstrap_stress`` row misses its margin of zero by 2.2 to 3.7 mV. Every
-boosted pair is 77 mV or more inside VDDA.
+**Bootstrap terminal stress.** Plain gates in the bootstrap overshoot their
+rails by up to 2.4 mV at their edges, and VG and B go up to 2.0 mV below VSS
+in the hold, so the ``bootstrap_stress`` row misses its margin of zero by
+about 2 mV at every corner. Section 1.8 shows the row out of reach.
 
 **Residue amplifier swing.** At full-scale residue the outputs reach 0.876 V at
 ss_cold and 0.340 V at ff_hot, outside the 0.35 to 0.85 V of the plan, because
@@ -428,8 +557,10 @@ with the command that made it, misses too.
 ----------------------------------
 
 ``make mismatch`` runs the eight DC inputs of ``converter`` on fixed-seed
-mismatch samples with the extracted core, four at tt and two at ss_cold. The
-table gives each code error in LSB, from -0.45 V to +0.45 V.
+mismatch samples with the extracted core, four at tt and two at ss_cold, and
+the nominal corner beside them. Its two commands were run side by side on
+commit d195121. The table gives each code error in LSB, from -0.45 V to
++0.45 V.
 
 .. list-table::
    :header-rows: 1
@@ -437,32 +568,41 @@ table gives each code error in LSB, from -0.45 V to +0.45 V.
    * - Sample
      - Errors (LSB)
      - Largest
-   * - tt 1
-     - 0 +1 0 0 0 0 -1 0
-     - 1
-   * - tt 2
-     - 0 0 0 0 0 0 -1 0
-     - 1
-   * - tt 3
+   * - tt, no mismatch
      - 0 0 0 0 0 0 0 0
      - 0
-   * - tt 4
-     - 0 0 0 0 +1 0 0 +1
+   * - tt 1
+     - 0 0 0 0 +1 0 0 0
      - 1
+   * - tt 2
+     - 0 0 0 0 0 0 0 0
+     - 0
+   * - tt 3
+     - 0 0 0 -1 0 0 -1 0
+     - 1
+   * - tt 4
+     - 0 +1 +1 0 +1 +1 0 +1
+     - 1
+   * - ss_cold, no mismatch
+     - 0 0 0 0 0 0 0 0
+     - 0
    * - ss_cold 1
-     - 0 0 0 0 0 0 -1 0
+     - 0 0 0 -1 +1 0 0 0
      - 1
    * - ss_cold 2
-     - 0 0 0 0 0 0 -1 0
+     - 0 0 0 -1 +1 0 0 0
      - 1
 
-Every sample is within 1 LSB. A spot check of four tt samples before the
-offset nulling had moved all eight codes of a sample together by up to 3.5 LSB.
-The input of +0.3214 V lies 0.1 LSB above a code edge, so it reads one code low
-on most samples. signoff declined the sigma of the two ss_cold samples, because
-both gave the same codes, and reports the row as not measured there. The
-``model_agreement`` row has no figure until the model is built, so both
-commands exit with 1.
+Every sample is within 1 LSB, as in the run of the landing before. The cells
+have changed since, so a seed no longer gives the same sample, and the codes
+of a sample are not compared with the old table. Sample tt 4 reads one code
+high at five of the eight inputs, a shift common to the whole transfer, which
+is an offset after the redundancy.
+signoff declined the sigma of the two ss_cold samples, because both gave the
+same codes, and reports ``dc_codes_mismatch`` as not measured there. The
+model in this run still read its residue gain from two frames, which put the
+model's code of +0.0643 V at ss_cold 1 LSB high (section 1.15), so the run
+also printed a model gap of 1 LSB there.
 
 4.2 Crossings of the corners
 ----------------------------
@@ -580,3 +720,50 @@ isolation switch is 3.8 kOhm, the Cf switches 1.2 kOhm, the hold and Cf reset
 switches 17.8 kOhm, the nulling switch 4.5 kOhm and the refresh switches 14.5 to
 36.6 kOhm (``amp_switches``). The full tables are in build/recorded/switches and
 build/recorded/amp_switches.
+
+4.5 Switch overlap
+------------------
+
+``make overlap`` runs the whole converter at ss_cold and ff_hot and reads, in
+frame 2 (the first periodic one), the gap between the gates of the three
+pairs of switches whose controls change on one clock edge. Every crossing is
+taken at half the driver's supply, a PMOS gate counted as supply less its
+voltage, and each drive is the strongest over both halves and, for the set
+switches, over every group. A pair's gap runs from the last closing half to
+the first opening half, and a negative gap means both switches conduct. The
+run also reads how close the weaker of a group's VREFP and VREFN drives came to
+half the supply between 0r and 7r. The table gives the gaps (ps) before and
+after the drivers were given break-before-make gating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - SET2 and PARK2 at 7r
+     - -190.3
+     - 158.9
+     - -80.6
+     - 70.5
+   * - PARK2 and SAMPLE2 at 9r
+     - -108.3
+     - 210.6
+     - -84.3
+     - 93.4
+   * - RST_A and AMP at 9r
+     - 42.3
+     - 374.7
+     - 13.9
+     - 163.4
+   * - VREFP and VREFN of one group, margin (mV)
+     - 212.1
+     - 512.3
+     - -77.3
+     - 520.9
+
+The "before" runs took the stage-2 DAC and the amplifier's switch leaf of the
+landing before this one, and the "after" runs are ``signoff sim
+signoff/kudova.toml overlap --corner ss_cold,ff_hot`` on the present cells.

@@ -151,9 +151,8 @@ finding with its repair and the run that covers it.
        settled code. The start from the rails landed on nodes that PD drives.
      - minor
      - The run is one frame longer and takes its last code as the settled
-       one, which is held to the ideal code apart. The nodes that PD leaves
-       floating (top plates, OTA inputs, Cf's output plates) start from the
-       rails, and the deck says that PD parks the rest.
+       one, which is held to the ideal code apart. The run starts from the
+       PD state, in which every switched node is parked (C3).
      - ``wakeup`` rows ``wake_up`` and ``wake_settled``; PD falling at four
        clock phases (``make wake-phases``)
    * - B2
@@ -274,7 +273,7 @@ the specification and the plan before it was kept, with the cases below.
        and is held as an offset.
      - moderate
      - 150 fF hold capacitors and small switches. The residual reaches the
-       input divided by the gm ratio.
+       OTA input multiplied by the gm ratio k of 0.07.
      - ``amp_offset`` row, 30 samples at tt
    * - N6
      - The nulling capacitors hold state across PD, and their switches add
@@ -286,6 +285,70 @@ the specification and the plan before it was kept, with the cases below.
    * - N7
      - The hold voltage could drift during amplification.
      - minor
-     - Junction leakage of about 1 pA on 150 fF moves it by under 1 uV in
-       220 ns, divided again by the gm ratio.
+     - Junction leakage of about 1 pA on 150 fF moves it by about 1.5 uV in
+       220 ns, which reaches the OTA input multiplied by k, about 0.1 uV.
      - ``residue`` at ss_hot and ff_hot
+
+5 Review of the complete build
+==============================
+
+The build that completed the specification was reviewed by reading the
+netlists of every leaf but ``s2_dac``, the layout script of ``ra_core``, most
+benches, the model and its block runs, the logic and the documents, with two
+single-thread ``.noise`` runs of the amplifier. The table gives each finding
+with its repair and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The nulling loop stays closed through reset, so at 8n its hold
+       capacitors freeze the amplifier's noise over the nulling loop's
+       bandwidth, about 1.3 mV rms differential, which reaches the converter
+       input as 100 to 130 uV. The model carried only the amplifier's noise
+       in amplification, 65 to 78 uV.
+     - serious
+     - A ``.noise`` block run of the reset phase reads the held noise on the
+       nulling gates, and the amplify-phase run reads the gm ratio k and the
+       feedback factor. The held noise times k and Ctotal/(16 Cf) is added to
+       the amplifier's noise in quadrature and labelled an estimate. A
+       narrower nulling loop was tried and not taken (design notes, section
+       1.14).
+     - ``model`` bench at every corner, figures ``nulling_noise_estimate_uv``
+       and ``amplifier_noise_estimate_uv``; ``test_held_noise_*``
+   * - C2
+     - XN's Metal3 run lay 0.6 um from the VBN bus for 33 um while XP's was
+       shielded by it, so XN coupled 2.17 fF to VBN against 0.41 fF for XP.
+     - minor
+     - XP and XN each take the track beside VBN for half the run and cross
+       in the middle. Both couple 1.56 fF to VBN, and every other shared net
+       differs by 0.06 fF or less between them.
+     - extraction of ``ra_core`` (``signoff extract signoff/kudova_ra.toml
+       ra_core``), DRC and LVS of ``kudova_ra``
+   * - C3
+     - The ``wakeup`` deck set the top plates, OTA inputs and Cf's output
+       plates to the rails by ``.ic``, saying that PD leaves them floating.
+       PD parks all of them at VCM, so the ``.ic`` tested nothing.
+     - minor
+     - The ``.ic`` is removed, and the deck says that the run starts from
+       the PD state. Review item B1 and design note 1.7 are corrected.
+     - ``wakeup`` rows ``wake_up`` and ``wake_settled``
+   * - C4
+     - Items N5 and N7 said that a residual on the nulling capacitors is
+       divided by the gm ratio. It is multiplied by k.
+     - minor
+     - Wording of N5 and N7.
+     - this table
+   * - C5
+     - The residue-error arithmetic of ``residue`` and ``amp_offset`` had no
+       known-answer test.
+     - minor
+     - The arithmetic is one subcircuit, ``benches/residue_error.sp``, which
+       both decks and a test deck of known DC levels use.
+     - ``tests/test_residue_error.py``

@@ -4,9 +4,8 @@
 
 .include ../residue_frames.sp
 
-* Full-scale residue of both signs, as in the residue bench, but read in
-* frames 0 and 1. The gain needs no settled CMFB, and a third frame would
-* add half again to every model and converter run.
+* Full-scale residue of both signs, as in the residue bench. Frame 0 only
+* wakes the CMFB, and at ss_cold its output still reads the gain 0.36 % low.
 .param vcm=0.6 vin=46.875m
 
 .control
@@ -14,7 +13,7 @@ set num_threads=1
 save v(outp) v(outn) v(vinps) v(vinns)
 save v(xs1p.bot4) v(xs1p.bot3) v(xs1p.bot2) v(xs1p.bot1) v(xs1p.bot0) v(xs1p.botd)
 save v(xs1n.bot4) v(xs1n.bot3) v(xs1n.bot2) v(xs1n.bot1) v(xs1n.bot0) v(xs1n.botd)
-tran 0.1n 1000n 0 1n
+tran 0.1n 1500n 0 1n
 
 * ------------------------------------------------------------------------------
 * Input, bottom plates and output at the end of each amplification
@@ -38,16 +37,16 @@ meas tran plated_pos find plated at=984.375n
 meas tran output_pos find output at=984.375n
 meas tran output_pos_1 find output at=953.125n
 meas tran output_pos_2 find output at=921.875n
-meas tran input_neg find input at=484.375n
-meas tran plate4_neg find plate4 at=484.375n
-meas tran plate3_neg find plate3 at=484.375n
-meas tran plate2_neg find plate2 at=484.375n
-meas tran plate1_neg find plate1 at=484.375n
-meas tran plate0_neg find plate0 at=484.375n
-meas tran plated_neg find plated at=484.375n
-meas tran output_neg find output at=484.375n
-meas tran output_neg_1 find output at=453.125n
-meas tran output_neg_2 find output at=421.875n
+meas tran input_neg find input at=1484.375n
+meas tran plate4_neg find plate4 at=1484.375n
+meas tran plate3_neg find plate3 at=1484.375n
+meas tran plate2_neg find plate2 at=1484.375n
+meas tran plate1_neg find plate1 at=1484.375n
+meas tran plate0_neg find plate0 at=1484.375n
+meas tran plated_neg find plated at=1484.375n
+meas tran output_neg find output at=1484.375n
+meas tran output_neg_1 find output at=1453.125n
+meas tran output_neg_2 find output at=1421.875n
 .endc
 
 .end
