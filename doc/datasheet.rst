@@ -440,9 +440,9 @@ below.
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every noise figure of the model is an estimate from ``.noise``.
 The nulling loop stays closed through reset, so at 8n its hold capacitors
-freeze the input pair's noise over the nulling loop's bandwidth, with the
-kT/C of the nulling switches, and the amplifier carries that voltage through
-amplification. This held noise is larger than the amplifier's own noise in
+freeze the noise at the OTA inputs over the nulling loop's bandwidth, that of
+the input pair and of the switches that hold the inputs at VCM, and the
+amplifier carries that voltage through amplification. This held noise is larger than the amplifier's own noise in
 amplification at every corner. Noise below 1 MHz is left out of both, because
 the same slow noise is present in reset and in amplification and cancels in
 each frame. SNDR comes from a coherent record of 4096 codes

@@ -417,9 +417,9 @@ opens before the other closes.
 **RST_A and AMP were 14 ps apart at ff_hot**, a race between two paths of
 equal length, so AMPON now also waits for RSTON to fall. The gap is 163 ps.
 
-**A narrower nulling loop was tried and not taken.** The noise that the
-nulling loop holds at 8n is the input pair's noise over the nulling loop's
-bandwidth, so halving k narrows the loop and lowers it. With the auxiliary
+**A narrower nulling loop was tried and not taken.** The nulling loop holds
+at 8n the noise at the OTA inputs over its own bandwidth, so halving k
+narrows the loop and lowers it. With the auxiliary
 pair and its tail at half width on the schematic core at tt (scratch runs of
 the ``nulling_noise``, ``amplifier_noise`` and ``loop`` decks), k fell from
 0.070 to 0.034, the nulling loop crossed at 9.0 MHz instead of 18.1 MHz with
@@ -535,6 +535,17 @@ stage's DAC units are still schematics with no such wiring, so the coupling
 shows as a gain error: the residue error on the extracted core is 3.55, 3.49,
 4.17 and 4.55 mV at tt, ss_cold, ss_hot and ff_hot, within the 7 mV row
 (``.ci/run`` of the landing that drew the core).
+
+**Held nulling noise at ss_cold.** The noise held on the nulling gates reads
+2.26 mV at ss_cold against 1.29 to 1.78 mV at the other corners (``model``
+bench in ``.ci/run``), 183 uV at the converter input. Per-device
+contributions of the same ``.noise`` deck at ss_cold (a scratch run with a
+summary of every device) put 95 % of it in the hold switches MSH1 and MSH2,
+which tie the OTA inputs to VCM through 17.8 kOhm at ss_cold, their PMOS
+halves 82 %. Wider hold switches would lower it, at the cost of more charge
+at the OTA inputs when they open at 8n, which the nulling cannot take out.
+The model's SNDR is 58.6 dB at ss_cold, and the switches are left as they
+are.
 
 **Comparator coupling between the stage-2 plates.** Clocked decisions move the
 lower top plate by 0.94 % of the other plate's step, 4.1 mV over a conversion
