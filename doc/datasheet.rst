@@ -104,6 +104,12 @@ CODE and VALID change on a CLK rising edge. VALID is high for one CLK period
 in every 16, CODE holds for 16 periods, and a code leaves 21.5 CLK periods
 (672 ns) after its sampling instant.
 
+Three pairs of switches change on one clock edge: stage 2's set and park
+switches at 7r, its park and sampling switches at 9r, and the amplifier's Cf
+reset and amplify switches at 9r. Their drivers break before they make, each
+switch of a pair waiting for the other's own gate drive, so that no two of
+them conduct together. The gaps are 70 to 375 ps at ss_cold and ff_hot.
+
 4 Operating modes
 =================
 
@@ -129,7 +135,7 @@ The table gives every row of the specification at each corner that it names,
 with the bench that made the figure and its source: the behavioural model,
 transistor-level schematics, or the extracted layout of the drawn core. Every
 figure comes from ``signoff run signoff/kudova.toml`` in the clean-clone
-``.ci/run`` of commit 636b591. The corners are tt (1.20 V, 27 C), ss_cold
+``.ci/run`` of commit 443bd8a. The corners are tt (1.20 V, 27 C), ss_cold
 (1.08 V, -40 C, worst-case passives), ss_hot (1.08 V, 125 C, worst-case
 passives) and ff_hot (1.32 V, 125 C, best-case passives).
 
@@ -146,10 +152,10 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
      - Source, bench
    * - Residue error at full-scale residue (mV)
      - <= 7
-     - 3.55
-     - 3.49
-     - 4.17
-     - 4.55
+     - 3.47
+     - 3.51
+     - 4.14
+     - 4.38
      - extracted core, ``residue``
    * - Code error, eight DC inputs (LSB)
      - <= 3
@@ -167,14 +173,14 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
      - schematic, ``offset``
    * - SNDR at -1 dBFS, 0.45 MHz (dB)
      - >= 55
-     - 59.8
-     - 59.8
-     - 59.5
-     - 59.5
+     - 59.2
+     - 58.6
+     - 58.7
+     - 58.9
      - model, ``model``
    * - Power at 2 MS/s, analog (mW)
      - <= 1.5
-     - 0.290
+     - 0.292
      -
      -
      -
@@ -195,7 +201,7 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
      - extracted core, ``sleep``
    * - SNDR of a coherent sine record, transistors (dB)
      - >= 55
-     - 61.0
+     - 61.6
      -
      -
      -
@@ -258,16 +264,16 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
      - routed logic, ``flow``
    * - Stretch: SNDR at -1 dBFS, 0.45 MHz (dB)
      - >= 58
-     - 59.8
+     - 59.2
      -
      -
      -
      - model, ``model``
    * - Stretch: largest DNL magnitude (LSB)
      - <= 0.5
-     - 0.42
-     - 0.43
-     - 0.43
+     - 0.40
+     - 0.39
+     - 0.41
      - 0.43
      - model, ``model``
 
@@ -275,8 +281,8 @@ The power row is the mean over the sine record of every supply, reference,
 common-mode and bias source. The logic runs as RTL in that record and draws
 nothing there, so its power is taken from the flow: 0.239 mW for the routed
 logic at the typical Liberty corner (1.20 V, 25 C) with the activity of a
-gate-level simulation of ten frames. The macro draws about 0.529 mW in all at
-tt. In PD the ``sleep`` bench reads 1.30 uA from VDDD beside the 0.72 uA from
+gate-level simulation of ten frames. The macro draws about 0.53 mW in all at
+tt. In PD the ``sleep`` bench reads 1.37 uA from VDDD beside the 0.73 uA from
 VDDA at ff_hot. The sine record's SNDR holds quantization, settling and
 distortion but no device noise, because ngspice's devices are silent in a
 transient. The model's figures hold the noise estimates of section 7.
@@ -297,7 +303,7 @@ alone would not catch a fault.
      - Source, bench
    * - Residue amplifier offset sigma at the input, 30 samples (mV)
      - <= 0.5
-     - 0.19
+     - 0.14
      -
      -
      -
@@ -346,16 +352,18 @@ alone would not catch a fault.
      - schematic, ``range2``
    * - Bootstrap terminal voltage margin to VDDA (mV)
      - >= 0
-     - -2.44
-     - -3.67
-     - -2.31
-     - -3.47
-     - schematic, ``stress``, unmet
+     - -2.22
+     - -2.38
+     - -2.09
+     - -2.01
+     - schematic, ``stress``, out of reach
 
-The bootstrap stress row is unmet. Plain gates inside the bootstrap overshoot
-their own rails by up to 3.7 mV for at most 1.4 ns at their edges, while every
-boosted pair stays 77 mV or more inside VDDA. It stands in the list of open
-items with its figures.
+The bootstrap stress row is unmet. Plain gates inside the bootstrap are
+kicked past their own rails by up to 2.4 mV at their edges, and VG goes up to
+2.0 mV below VSS in the hold. The row holds every device to a margin of zero,
+which only a cell with no excursion at all can meet, and three recorded
+attempts left it about 2 mV short at every corner. It stands in the list of
+open items, out of reach, with its figures.
 
 6 Curves
 ========
@@ -489,29 +497,54 @@ sign-off run are listed below, with the figures that the model gave.
      - 39.8
    * - Residue gain at the end of amplification
      - 15.889
-     - 15.889
+     - 15.888
      - 15.868
      - 15.860
    * - Gain error against the capacitor ratio (%)
      - 0.692
-     - 0.696
+     - 0.698
      - 0.823
      - 0.873
    * - Settling error (%)
      - 0.000002
      - 0.0004
      - 0.0017
-     - 0.000002
+     - 0
    * - Amplifier offset at the input (uV)
-     - 5.6
-     - 0.8
-     - 3.2
-     - 11.6
-   * - Amplifier noise at the input, estimate (uV rms)
+     - 0.6
+     - 0.9
+     - 1.2
+     - 1.0
+   * - Amplifier noise in amplification at the input, estimate (uV rms)
      - 65.5
      - 72.8
      - 78.2
      - 76.7
+   * - Nulling noise held on the nulling gates, estimate (mV rms)
+     - 1.29
+     - 2.26
+     - 1.78
+     - 1.30
+   * - gm ratio k of the nulling and input pairs
+     - 0.0699
+     - 0.0635
+     - 0.0679
+     - 0.0730
+   * - Ctotal/(16 Cf)
+     - 1.286
+     - 1.271
+     - 1.274
+     - 1.307
+   * - Held nulling noise at the input, estimate (uV rms)
+     - 115.9
+     - 182.9
+     - 153.7
+     - 123.8
+   * - Amplifier noise in all at the input, estimate (uV rms)
+     - 133.1
+     - 196.9
+     - 172.5
+     - 145.6
    * - First-stage comparator noise, estimate (uV rms)
      - 142
      - 109
@@ -523,20 +556,26 @@ sign-off run are listed below, with the figures that the model gave.
      - 298
      - 241
    * - SNDR at -1 dBFS, 0.45 MHz (dB)
-     - 59.79
-     - 59.81
-     - 59.54
-     - 59.46
+     - 59.19
+     - 58.60
+     - 58.65
+     - 58.85
    * - Largest DNL magnitude (LSB)
-     - 0.417
-     - 0.432
-     - 0.432
-     - 0.434
+     - 0.401
+     - 0.394
+     - 0.407
+     - 0.427
    * - Largest INL magnitude (LSB)
+     - 0.266
      - 0.268
-     - 0.268
-     - 0.287
-     - 0.294
+     - 0.283
+     - 0.295
+
+The held nulling noise is larger than the amplifier's own noise in
+amplification at every corner, and largest at ss_cold, where the switches
+that hold the OTA inputs at VCM are at their highest resistance. The model's
+SNDR at tt is 59.19 dB with it, and was 59.79 dB without it in the sign-off
+run of the landing before.
 
 The comparator offsets drawn at the specification's limit are 1.38 mV for the
 first stage and 3.29 mV for the second at every corner, since the seed is
@@ -641,16 +680,22 @@ The figures of the same sign-off run are listed below.
 The residue amplifier's core ``ra_core`` is drawn by one Magic script: a
 common-centroid input pair with its cascodes, matched loads, the second
 stage, the Miller and nulling devices, the CMFB capacitors and Cf as
-cap_cmim units identical to the DAC's unit, in a ring of dummies. Every
-whole-converter bench simulates its extraction.
+cap_cmim units identical to the DAC's unit, in a ring of dummies. XP's and
+XN's summing-node lines each run half their length beside the VBN bus and
+cross in the middle, so both couple 1.56 fF to VBN. The core passes DRC with
+no error and LVS with 45 devices and 20 ports matched, in 9,586 um2 with
+398 fF of wiring. It is signed alone by its own configuration, whose residue
+bench takes the other leaves from their schematics, and every whole-converter
+bench simulates its extraction.
 
 .. image:: ra_core_layout.png
 
 11 Open items
 =============
 
-The bootstrap stress row of section 5 is unmet, with its figures in the list
-of open items, ``signoff/pending``. The residue row of the drawn core's own
-configuration is met on the extracted core, but sign-off holds it open
-because the other leaves of its bench are not drawn yet. Runs too long for CI
-are make targets recorded in the design notes.
+The bootstrap stress row of section 5 is unmet and out of reach, with its
+figures and the records of three attempts in the list of open items,
+``signoff/pending``. The comparator and the first-stage capacitor array are
+not drawn yet. The CI run takes longer than its aim of about 30 minutes on
+the machine that made these figures. Runs too long for CI are make targets
+recorded in the design notes.

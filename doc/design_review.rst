@@ -317,7 +317,8 @@ with its repair and the run or test that covers it.
      - A ``.noise`` block run of the reset phase reads the held noise on the
        nulling gates, and the amplify-phase run reads the gm ratio k and the
        feedback factor. The held noise times k and Ctotal/(16 Cf) is added to
-       the amplifier's noise in quadrature and labelled an estimate. A
+       the amplifier's noise in quadrature and labelled an estimate. It
+       reads 116, 183, 154 and 124 uV at tt, ss_cold, ss_hot and ff_hot. A
        narrower nulling loop was tried and not taken (design notes, section
        1.14).
      - ``model`` bench at every corner, figures ``nulling_noise_estimate_uv``

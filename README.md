@@ -35,14 +35,14 @@ block figures of the same corner, and their noise terms are estimates from `.noi
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Residue error, full-scale residue (mV) | ≤ 7 | 3.55 | 3.49 | 4.17 | 4.55 | extracted core, `residue` |
+| Residue error, full-scale residue (mV) | ≤ 7 | 3.47 | 3.51 | 4.14 | 4.38 | extracted core, `residue` |
 | Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `converter` |
 | First-stage comparator offset sigma, 30 samples (mV) | ≤ 4 | 1.54 | | | | schematic, `offset` |
-| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | 59.8 | 59.8 | 59.5 | 59.5 | model, `model` |
-| Power at 2 MS/s (mW) | ≤ 1.5 | 0.290 | | | | extracted core, `sine` |
+| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | 59.2 | 58.6 | 58.7 | 58.9 | model, `model` |
+| Power at 2 MS/s (mW) | ≤ 1.5 | 0.292 | | | | extracted core, `sine` |
 | Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | extracted core, `wakeup` |
 | VDDA current in PD (µA) | ≤ 5 | | | | 0.72 | extracted core, `sleep` |
-| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 61.0 | | | | extracted core, `sine` |
+| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 61.6 | | | | extracted core, `sine` |
 | Model against transistors, eight DC codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | model and extracted core, `converter` |
 | Residue loop phase margin (deg) | ≥ 60 | 87.4 | 108.0 | 90.5 | 81.2 | extracted core, `loop` |
 | CMFB loop phase margin (deg) | ≥ 45 | 56.4 | 56.9 | 58.8 | 51.7 | extracted core, `loop` |
@@ -51,37 +51,42 @@ block figures of the same corner, and their noise terms are estimates from `.noi
 | Worst setup slack, slow and fast with 5 % derate (ns) | ≥ 0 | 1.91 | | | | routed logic, `flow` |
 | Worst hold slack, slow and fast with 5 % derate (ns) | ≥ 0 | 0.207 | | | | routed logic, `flow` |
 | Detailed-route violations (count) | 0 | 0 | | | | routed logic, `flow` |
-| Stretch: SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 58 | 59.8 | | | | model, `model` |
-| Stretch: largest DNL magnitude (LSB) | ≤ 0.5 | 0.42 | 0.43 | 0.43 | 0.43 | model, `model` |
+| Stretch: SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 58 | 59.2 | | | | model, `model` |
+| Stretch: largest DNL magnitude (LSB) | ≤ 0.5 | 0.40 | 0.39 | 0.41 | 0.43 | model, `model` |
 
 The project's own rows are listed below with their figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Residue error, drawn core alone (`kudova_ra`) (mV) | ≤ 7 | 3.55 | 3.49 | 4.17 | 4.55 | extracted core, open item |
-| Residue amplifier offset sigma at the input, 30 samples (mV) | ≤ 0.5 | 0.19 | | | | extracted core, `amp_offset` |
+| Residue error, drawn core alone (`kudova_ra`) (mV) | ≤ 7 | 3.47 | 3.51 | 4.14 | 4.38 | extracted core, `residue` |
+| Residue amplifier offset sigma at the input, 30 samples (mV) | ≤ 0.5 | 0.14 | | | | extracted core, `amp_offset` |
 | Offset nulling loop phase margin (deg) | ≥ 45 | 70.0 | 56.5 | 66.6 | 68.7 | extracted core, `loop` |
 | Settled wake-up code against ideal (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `wakeup` |
 | Second-stage comparator offset sigma at 1.08 V, 30 samples (mV) | ≤ 4 | 2.56 | | | | schematic, `offset2` |
 | Comparator noise, estimate from .noise (µV rms) | ≤ 500 | 210 | 213 | 298 | 241 | schematic, `comparator_noise` |
 | Stage-2 common-mode range margin (mV) | ≥ 0 | 328 | 215 | 327 | 349 | schematic, `range2` |
 | Wrong stage-2 decisions at the range edges | 0 | 0 | 0 | 0 | 0 | schematic, `range2` |
-| Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.44 | −3.67 | −2.31 | −3.47 | schematic, open item |
+| Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.22 | −2.38 | −2.09 | −2.01 | schematic, `stress`, out of reach |
 
 Every figure comes from `signoff run` of `signoff/kudova.toml` and `signoff/kudova_ra.toml` in the clean-clone
-`.ci/run` of this landing that section 5 gives. The same runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and 76.1
-dB at tt, ss_cold, ss_hot and ff_hot from the `loop` bench. The power figure is the mean over the sine record of every
-supply, reference, common-mode and bias source. It leaves out the logic, which runs as RTL and draws no current in the
-simulation. The `flow` bench reads 0.239 mW for the routed logic at the typical Liberty corner, from a gate-level
-simulation of ten frames, so the macro draws about 0.529 mW in all, the logic's part coming from the flow. The model's
-INL reads 0.27, 0.27, 0.29 and 0.29 LSB at tt, ss_cold, ss_hot and ff_hot. In PD at ff_hot the `sleep` bench read 1.30
-µA from VDDD, the switch drivers' leakage, beside the 0.72 µA from VDDA. The devices are silent in a transient, so the
-sine record's SNDR holds quantization, settling and distortion but no device noise. The drawn core passes DRC with no
-error and LVS with 45 devices and 20 ports matched, in 9,586 µm² with 397 fF of wiring. signoff holds the `kudova_ra`
-residue row open because the bench's other leaves are not drawn yet. The bootstrap stress row stands in
-`signoff/pending`, unmet. The datasheet, `doc/datasheet.rst`, gives these figures with the model's parameters and
-curves. Runs too long for CI (mismatch of the whole converter, crossings of the corners, PD at four clock phases,
-switch resistance) are make targets, recorded in `doc/design_notes.rst`.
+`.ci/run` of commit 443bd8a that section 5 gives. `signoff/kudova_ra.toml` lists the drawn core alone, takes the other
+leaves of its bench from `build/leaves.spice`, and ends SIGNOFF PASS. `signoff/kudova.toml` ends SIGNOFF OPEN, with
+the bootstrap stress row as its only open row. That row is out of reach after three recorded attempts and carries their
+records (`signoff/recorded/bootstrap_stress_*.txt`), and it stands in `signoff/pending` with its best figures. The same
+runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and 76.1 dB at tt, ss_cold, ss_hot and ff_hot from the `loop`
+bench. The model's SNDR carries the noise that the offset nulling holds at the end of each reset, an estimate from
+`.noise` of 116, 183, 154 and 124 µV at the converter input at tt, ss_cold, ss_hot and ff_hot, beside 66 to 78 µV of
+amplifier noise in amplification. The power figure is the mean over the sine record of every supply, reference,
+common-mode and bias source. It leaves out the logic, which runs as RTL and draws no current in the simulation. The
+`flow` bench reads 0.239 mW for the routed logic at the typical Liberty corner, from a gate-level simulation of ten
+frames, so the macro draws about 0.53 mW in all, the logic's part coming from the flow. The model's INL reads 0.27,
+0.27, 0.28 and 0.29 LSB at tt, ss_cold, ss_hot and ff_hot. In PD at ff_hot the `sleep` bench read 1.37 µA from VDDD,
+the switch drivers' leakage, beside the 0.73 µA from VDDA. The devices are silent in a transient, so the sine record's
+SNDR holds quantization, settling and distortion but no device noise. The drawn core passes DRC with no error and LVS
+with 45 devices and 20 ports matched, in 9,586 µm² with 398 fF of wiring. The datasheet, `doc/datasheet.rst`, gives
+these figures with the model's parameters and curves. Runs too long for CI (mismatch of the whole converter, crossings
+of the corners, PD at four clock phases, switch resistance, switch overlap) are make targets, recorded in
+`doc/design_notes.rst`.
 
 ## 3 Getting started
 
@@ -130,20 +135,48 @@ common-mode feedback has had 16 refreshes before the first valid code.
 
 ## 5 Simulation speed
 
-A whole-converter transient steps at 0.5 ns at most. A `converter` segment of 2.9 µs took 5.8 CPU minutes at tt, about
-2.0 CPU minutes per simulated microsecond, run beside one other segment. Each whole-converter segment needs 2.9 µs:
-two frames of wake, in which the logic drops its codes, four converted frames and the pipeline latency. The
-`converter` bench therefore runs two segments of four inputs side by side, and the `sine` bench eight segments of four
-codes. The two configurations run side by side in CI, because the drawn core's DRC runs on one core. The `model` bench
-runs four block simulations side by side at each corner and took 2.2 minutes at tt when run alone, most of it the
-residue transient of 1.5 µs. The `converter` bench runs the same residue transient and the capacitor run beside its
-two segments. `.ci/run` from a clean clone of commit 636b591, with an empty HOME, took 44 min 52 s on 8 cores, over
-the aim of about 30 minutes, and passed. The spec check took 38 minutes and the planted faults 6 minutes. The cores
-were loaded throughout the spec check (load averages of 11 to 15 read on 8 cores while the `converter`, `model` and
-`sine` benches ran), so the CPU time added by the model, its runs in the `converter` bench, the flow and the two new
-faults lengthens the run directly. signoff starts the benches eight at a time in the order of the specification's
-rows, so the `sine` bench started 16 minutes into the run, behind the `converter` and `model` benches, and ended at 34
-minutes.
+A whole-converter transient steps at 0.5 ns at most. Each whole-converter segment starts from PD and pays a wake-up
+frame, whose codes the logic drops, and the pipeline latency of 1.5 frames after its last sampled frame. The
+`converter` bench therefore runs its eight inputs in one segment of 4.9 µs, and the `sine` bench its 32 codes in four
+segments of eight codes, side by side. The `model` and `converter` benches run the residue transient of 1.5 µs among
+their block simulations. `.ci/run` runs the two configurations side by side, the whole converter's with 12 cores' worth
+of runs (`signoff run -j 12`), so that the three planted faults rerun their four corners at once.
+
+`.ci/run` from a clean clone of commit 443bd8a, with an empty HOME, took 61 min 33 s on 8 cores and passed, against the
+aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 54 minutes and its planted faults 6 minutes, and
+`signoff/kudova_ra.toml` ended after 13 minutes. Load averages of 14 to 26 were read through the spec check, so the
+run is bound by CPU time throughout. The table gives the CPU minutes of each bench at each corner in that run, read
+from /proc once a second by `.ci/cpu_times.py`, which `.ci/run` starts beside the sign-off and which misses processes
+shorter than a second.
+
+| Configuration | Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
+|---|---|---|---|---|---|---|
+| kudova | converter | 26.1 | 26.1 | 24.3 | 24.9 | 101.4 |
+| kudova | sine | 86.6 | | | | 86.6 |
+| kudova | wakeup | 13.9 | 13.7 | 13.0 | 12.9 | 53.4 |
+| kudova | amp_offset | 46.3 (30 runs) | | | | 46.3 |
+| kudova | model | 7.8 | 7.7 | 7.0 | 7.0 | 29.5 |
+| fault s1_unit_missing | model | 7.5 | 7.6 | 6.7 | 6.7 | 28.4 |
+| fault nulling_crossed | residue | 4.5 | 4.4 | 4.1 | 4.3 | 17.4 |
+| kudova | residue | 4.3 | 4.1 | 3.8 | 4.0 | 16.1 |
+| kudova_ra | residue | 4.2 | 4.1 | 3.8 | 3.9 | 16.0 |
+| kudova | offset2 | 13.8 (30 runs) | | | | 13.8 |
+| kudova | offset | 13.0 (30 runs) | | | | 13.0 |
+| kudova | range2 | 3.1 | 3.1 | 2.8 | 3.0 | 11.9 |
+| kudova | flow | 10.7 | | | | 10.7 |
+| kudova | stress | 2.6 | 2.7 | 2.6 | 2.6 | 10.5 |
+| kudova | comparator_noise | 1.8 | 1.8 | 1.7 | 1.3 | 6.6 |
+| kudova | loop | 1.3 | 1.5 | 1.0 | 1.0 | 4.8 |
+| kudova, kudova_ra, fault code_clip_1024 | logic, sleep, extraction and layout checks | | | | | 2.8 |
+| all | | | | | | 469.3 |
+
+The whole converter costs about 4.4 CPU minutes per simulated microsecond on this machine with every core busy, and the
+`converter`, `sine` and `wakeup` benches take half of the run. 469 CPU minutes on 8 cores are 59 minutes at best, so the
+aim of about 30 minutes is not met by the present benches on this machine, and `ci_wall_time` stays in
+`signoff/pending`. This landing cut the `converter` bench from two segments to one and the `sine` bench from eight to
+four, and stepped the residue decks at 1 ns. A converter run at tt read 29.9 CPU minutes on the cells and benches of the
+landing before and 20.8 on the new ones, each beside other runs at load averages of 3 to 5. Two cuts that changed what a
+bench measures were tried and not taken (design notes, section 1.15).
 
 ## 6 Files
 
@@ -157,6 +190,7 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks and the command benches of the whole converter, the model (block runs in `benches/model/`), the logic (testbenches in `benches/logic/`) and the flow |
 | `flow/` | ORFS configuration, constraints and timing and power scripts of `kudova_ctrl` |
 | `kudova/` | Behavioural model, its block runs, measurement code and the segment runner of the whole-converter benches |
-| `tests/` | Tests of the model and the measurement code, and the planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/recorded/` holds the configurations of the recorded runs |
+| `tests/` | Tests of the model and the measurement code, their known-answer decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/recorded/` holds the configurations of the recorded runs and the records of the bootstrap stress attempts |
+| `.ci/` | The CI script and the sampler of its CPU time |
 | `doc/` | Datasheet with its curves and their script, design review table, design notes and the picture of the drawn core |
