@@ -414,6 +414,10 @@ drivers now gate PARK with the set switches' own drive and SAMPLE with the
 park switches' drive, and the DN inverters' pull-ups are weak, so every pair
 opens before the other closes.
 
+**The overlap run's first gaps had a resolution of 1 ps.** A measure in the
+control section keeps seven significant digits, so two absolute times near
+1 us subtracted to whole picoseconds. Each gap is one trig and targ measure.
+
 **RST_A and AMP were 14 ps apart at ff_hot**, a race between two paths of
 equal length, so AMPON now also waits for RSTON to fall. The gap is 163 ps.
 
