@@ -2,8 +2,8 @@
 # Makefile   Netlists, co-simulation libraries and tests
 # ==============================================================================
 
-LEAVES  := bootstrap s1_dac comparator ra_core ra_switch s2_dac bias ref_decap
-PARENTS := residue_amp
+LEAVES  := bootstrap s1_array s1_switch comparator ra_core ra_switch s2_dac bias ref_decap
+PARENTS := s1_dac residue_amp
 PYTHON  ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 
@@ -33,13 +33,14 @@ plain = sed -n '/^\*\*\.subckt $(1) /,/^\*\*\.ends/p' $(2) \
 
 # A level above the leaves keeps only its own subcircuit, since every bench
 # takes the leaves from the sign-off netlist. The top level carries the
-# residue amplifier's own level too. $(1) is the cell, and $(2) lets an exit
+# levels of the first-stage DAC and the residue amplifier too. $(1) is the cell, and $(2) lets an exit
 # code of xschem through.
 define upper_level
 	rm -f build/top/$(1).spice
 	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $< $(2)
 	@grep -q '^\*\*\.ends' build/top/$(1).spice || { echo "build/top/$(1).spice is cut short"; exit 1; }
 	@! grep -q 'IS MISSING' build/top/$(1).spice || { grep 'IS MISSING' build/top/$(1).spice; exit 1; }
+	sed -i '/^\*\*\.subckt/ s/,/ /g' build/top/$(1).spice
 	$(call plain,$(1),build/top/$(1).spice) > $@
 endef
 
@@ -51,14 +52,17 @@ build/leaves.spice: $(LEAVES:%=build/%.spice)
 	@test $$(grep -c '^\.ends' $@.new) -eq $(words $(LEAVES)) || { echo "$@ lacks a leaf"; exit 1; }
 	mv $@.new $@
 
+build/s1_dac.spice: sch/s1_dac.sch sch/s1_array.sch sch/s1_switch.sch $(wildcard sch/*.sym) | build/.home
+	$(call upper_level,s1_dac)
+
 build/residue_amp.spice: sch/residue_amp.sch sch/ra_core.sch sch/ra_switch.sch $(wildcard sch/*.sym) | build/.home
 	$(call upper_level,residue_amp)
 
 # xschem exits with 10 on the top level although the netlist is whole (the
 # comparators' OUTN nets have one pin each), so the netlist itself is checked.
-build/kudova.spice: sch/kudova.sch build/residue_amp.spice $(LEAVES:%=sch/%.sch) $(wildcard sch/*.sym) | build/.home
+build/kudova.spice: sch/kudova.sch $(PARENTS:%=build/%.spice) $(LEAVES:%=sch/%.sch) $(wildcard sch/*.sym) | build/.home
 	$(call upper_level,kudova,|| test $$? -eq 10)
-	cat build/residue_amp.spice >> $@
+	cat $(PARENTS:%=build/%.spice) >> $@
 
 # ------------------------------------------------------------------------------
 # Co-simulated logic
@@ -86,23 +90,24 @@ build/.home:
 	mkdir -p $@/.xschem build/top
 
 # ------------------------------------------------------------------------------
-# Drawn residue amplifier core
+# Drawn leaves
 # ------------------------------------------------------------------------------
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/ra_core.gds
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/%.gds)
 
 layouts: $(LAYOUTS)
 
 # Magic exits with 0 even when the script stops on an error, and then writes
 # no GDS, so the file itself is checked.
-build/ra_core.gds: layout/ra_core.tcl | build/.home
+build/%.gds: layout/%.tcl | build/.home
 	rm -f $@
-	HOME=$(CURDIR)/build/.home $(MAGIC) layout/ra_core.tcl < /dev/null > build/ra_core.log 2>&1
-	@test -s $@ || { tail -20 build/ra_core.log; exit 1; }
+	HOME=$(CURDIR)/build/.home $(MAGIC) $< < /dev/null > build/$*.log 2>&1
+	@test -s $@ || { tail -20 build/$*.log; exit 1; }
 
-doc/ra_core_layout.png: build/ra_core.gds layout/ra_core_png.py
-	klayout -zz -r layout/ra_core_png.py -rd gds=$< -rd png=$@
+doc/%_layout.png: build/%.gds layout/%_png.py
+	klayout -zz -r layout/$*_png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Tests and the main run

@@ -4,6 +4,8 @@
 * Included by a deck that sets vdd and vddd. The DC helpers below make no
 * noise, so that a noise run sees the amplifier and its switches alone.
 
+.include ../build/s1_dac.spice
+
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
@@ -95,4 +97,4 @@ RDCC   ctldc    ctrl   10meg noisy=0
 * because the operating point at ss_cold can stall in their isolation diodes.
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.6 v(inn)=0.6 v(xcore.o1p)=0.75 v(xcore.o1n)=0.75
 + v(ctrl)=0.45 v(xcore.vbpl)=0.55 v(xcore.tail)=0.25 v(azp)=0.6 v(azn)=0.6 v(azsp)=0.6 v(azsn)=0.6
-+ v(xs1p.wi)=0.6 v(xs1n.wi)=0.6
++ v(xs1p.xswitch.wi)=0.6 v(xs1n.xswitch.wi)=0.6

@@ -4,6 +4,7 @@
 * Included by a deck that sets vdd, vddd, vcm and the DC input vin.
 
 .include ../build/leaves.spice
+.include ../build/s1_dac.spice
 .include ../build/residue_amp.spice
 .include residue_error.sp
 
@@ -14,7 +15,7 @@
 .option rshunt=1e12
 .nodeset v(xamp.xp)=0.6 v(xamp.xn)=0.6 v(xamp.fp)=0.6 v(xamp.fn)=0.6 v(topp)=0.6 v(topn)=0.6
 + v(top2p)=0.6 v(top2n)=0.6 v(outp)=0.6 v(outn)=0.6 v(xamp.azp)=0.6 v(xamp.azn)=0.6 v(xamp.ctrl)=0.6
-+ v(xs1p.wi)=0.6 v(xs1n.wi)=0.6
++ v(xs1p.xswitch.wi)=0.6 v(xs1n.xswitch.wi)=0.6
 RFLXP     xamp.xp  vcm    1g
 RFLXN     xamp.xn  vcm    1g
 RFLFP     xamp.fp  vcm    1g

@@ -13,7 +13,7 @@ vpd pd 0 {vddd}
 * are 0 and the input-switch wells and top plates of stage 1 float. They start
 * at VCM, and the bootstraps' boost plates at VSS, because the operating point at
 * -40 C can stall in the isolation diodes.
-.nodeset v(xdut.xdac1p.wi)=0.6 v(xdut.xdac1n.wi)=0.6 v(xdut.top1p)=0.6 v(xdut.top1n)=0.6
+.nodeset v(xdut.xdac1p.xswitch.wi)=0.6 v(xdut.xdac1n.xswitch.wi)=0.6 v(xdut.top1p)=0.6 v(xdut.top1n)=0.6
 + v(xdut.xbootp.b)=0 v(xdut.xbootn.b)=0
 
 .tran 1n 3u 0 10n

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .param vdd=1.2 vddd=1.2 vcm=0.6
+.include ../build/s1_dac.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -141,24 +142,24 @@ set devices = (
 + xbsn.cx    xbsn.x     vss        xbsn.x     vss
 + xbsn.mvb   vgn        xbsn.x     xbsn.b     xbsn.b
 + xbsn.cgt   xbsn.t     vgn        xbsn.t     vgn
-+ xs1p.mi4   vinp       vgp        xs1p.bot4  xs1p.wi
-+ xs1p.mi3   vinp       vgp        xs1p.bot3  xs1p.wi
-+ xs1p.mi2   vinp       vgp        xs1p.bot2  xs1p.wi
-+ xs1p.mi1   vinp       vgp        xs1p.bot1  xs1p.wi
-+ xs1p.mi0   vinp       vgp        xs1p.bot0  xs1p.wi
-+ xs1p.mid   vinp       vgp        xs1p.botd  xs1p.wi
-+ xs1p.mwv   vinp       vgp        xs1p.wi    xs1p.wi
-+ xs1p.mws   xs1p.wi    hold1      vcm        vss
-+ xs1p.dwi   xs1p.wi    vddd       vss        vss
-+ xs1n.mi4   vinn       vgn        xs1n.bot4  xs1n.wi
-+ xs1n.mi3   vinn       vgn        xs1n.bot3  xs1n.wi
-+ xs1n.mi2   vinn       vgn        xs1n.bot2  xs1n.wi
-+ xs1n.mi1   vinn       vgn        xs1n.bot1  xs1n.wi
-+ xs1n.mi0   vinn       vgn        xs1n.bot0  xs1n.wi
-+ xs1n.mid   vinn       vgn        xs1n.botd  xs1n.wi
-+ xs1n.mwv   vinn       vgn        xs1n.wi    xs1n.wi
-+ xs1n.mws   xs1n.wi    hold1      vcm        vss
-+ xs1n.dwi   xs1n.wi    vddd       vss        vss
++ xs1p.xswitch.mi4    vinp                vgp                 xs1p.bot4           xs1p.xswitch.wi
++ xs1p.xswitch.mi3    vinp                vgp                 xs1p.bot3           xs1p.xswitch.wi
++ xs1p.xswitch.mi2    vinp                vgp                 xs1p.bot2           xs1p.xswitch.wi
++ xs1p.xswitch.mi1    vinp                vgp                 xs1p.bot1           xs1p.xswitch.wi
++ xs1p.xswitch.mi0    vinp                vgp                 xs1p.bot0           xs1p.xswitch.wi
++ xs1p.xswitch.mid    vinp                vgp                 xs1p.botd           xs1p.xswitch.wi
++ xs1p.xswitch.mwv    vinp                vgp                 xs1p.xswitch.wi     xs1p.xswitch.wi
++ xs1p.xswitch.mws    xs1p.xswitch.wi     hold1               vcm                 vss
++ xs1p.xswitch.dwi    xs1p.xswitch.wi     vddd                vss                 vss
++ xs1n.xswitch.mi4    vinn                vgn                 xs1n.bot4           xs1n.xswitch.wi
++ xs1n.xswitch.mi3    vinn                vgn                 xs1n.bot3           xs1n.xswitch.wi
++ xs1n.xswitch.mi2    vinn                vgn                 xs1n.bot2           xs1n.xswitch.wi
++ xs1n.xswitch.mi1    vinn                vgn                 xs1n.bot1           xs1n.xswitch.wi
++ xs1n.xswitch.mi0    vinn                vgn                 xs1n.bot0           xs1n.xswitch.wi
++ xs1n.xswitch.mid    vinn                vgn                 xs1n.botd           xs1n.xswitch.wi
++ xs1n.xswitch.mwv    vinn                vgn                 xs1n.xswitch.wi     xs1n.xswitch.wi
++ xs1n.xswitch.mws    xs1n.xswitch.wi     hold1               vcm                 vss
++ xs1n.xswitch.dwi    xs1n.xswitch.wi     vddd                vss                 vss
 + )
 set terminals = ( drain gate source bulk )
 

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .param vdd=1.2 vddd=1.2 vcm=0.6
+.include ../build/s1_dac.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, references and inputs

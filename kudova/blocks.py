@@ -132,7 +132,9 @@ def number(text):
 
 
 def dac_units(netlist, cell):
-    """Width and length of each cap_cmim in a cell, by its bottom-plate net."""
+    """Width and length of each cap_cmim on the top plate of a cell, by its
+    bottom-plate net. A drawn array's ring of dummy units sits on other nets
+    and is left out."""
     text = Path(netlist).read_text()
     found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.I | re.M | re.S)
     if not found:
@@ -140,7 +142,7 @@ def dac_units(netlist, cell):
     units = {}
     for line in found.group(0).splitlines():
         words = line.split()
-        if len(words) < 4 or words[3].lower() != "cap_cmim":
+        if len(words) < 4 or words[3].lower() != "cap_cmim" or words[1].lower() != "top":
             continue
         sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
         if sizes.get("m", "1") != "1" or "w" not in sizes or "l" not in sizes:
@@ -207,7 +209,7 @@ def measure(header, netlist, folder, temperature, noise=True):
     them. Unit mismatch is the kit's figure for the units read; comparator
     offsets are the caller's."""
     folder = Path(folder)
-    units1, size1 = group_sizes(dac_units(netlist, "s1_dac"), 5)
+    units1, size1 = group_sizes(dac_units(netlist, "s1_array"), 5)
     units2, size2 = group_sizes(dac_units(netlist, "s2_dac"), 5)
     feedback = feedback_units(netlist, size1)
     if feedback[0] != feedback[1]:
@@ -225,9 +227,13 @@ def measure(header, netlist, folder, temperature, noise=True):
         decks["comparator"] = compose(BENCHES / "comparator_noise.sp", header, netlist)
     logs = simulate(decks, folder)
 
-    # Capacitors
-    plates = figures(logs["plates"], ["unit1", "unit2", "plate1", "plate2"])
-    parasitic1 = plates["plate1"] - sum(units1) * plates["unit1"]
+    # Capacitors. The stage-1 unit is the mean of the array's groups as
+    # listed, so a drawn array brings its extracted coupling with it.
+    names1 = [f"group{bit}" for bit in ("4", "3", "2", "1", "0", "d")]
+    plates = figures(logs["plates"], ["unit1", "unit2", "plate1", "plate2", *names1])
+    array1 = sum(plates[name] for name in names1)
+    unit1 = array1 / sum(units1)
+    parasitic1 = plates["plate1"] - array1
     parasitic2 = plates["plate2"] - sum(units2) * plates["unit2"]
     if parasitic1 < 0 or parasitic2 < 0:
         raise MeasureError("a top plate reads less than its units")
@@ -249,7 +255,7 @@ def measure(header, netlist, folder, temperature, noise=True):
     offset = (residue["output_pos"] + residue["output_neg"]) / 2 - gain * (left["pos"] + left["neg"]) / 2
 
     parameters = model.Parameters(
-        unit1=plates["unit1"], unit2=plates["unit2"],
+        unit1=unit1, unit2=plates["unit2"],
         first_units=tuple(units1), second_units=tuple(units2),
         feedback_units=feedback[0],
         parasitic1=parasitic1, parasitic2=parasitic2,
@@ -260,7 +266,9 @@ def measure(header, netlist, folder, temperature, noise=True):
         noise=noise,
     )
     found = {
-        "unit1_ff": 1e15 * plates["unit1"],
+        "unit1_ff": 1e15 * unit1,
+        "unit1_kit_ff": 1e15 * plates["unit1"],
+        **{f"{name}_units": plates[name] / unit1 for name in names1},
         "unit2_ff": 1e15 * plates["unit2"],
         "parasitic1_ff": 1e15 * parasitic1,
         "parasitic2_ff": 1e15 * parasitic2,

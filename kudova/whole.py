@@ -75,6 +75,9 @@ def deck(title, header, netlist, top, sources, stop, extra_saves=()):
         f'.include "{top}"',
         f'.include "{ROOT / "benches" / "supplies.sp"}"',
         *sources,
+        # KLU took 4 % less CPU than the default solver on a converter segment,
+        # with the same steps and codes. It breaks .noise, which these decks lack.
+        ".option klu",
         f".tran 0.1n {stop:.6e} 0 {TMAX:.1e} uic",
         ".control",
         f"save {saves}",

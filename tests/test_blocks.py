@@ -10,8 +10,10 @@ from kudova import blocks
 from kudova.measure import MeasureError
 
 DAC = """* cells
-.subckt s1_dac VDDD VSS VIN VG TOP
+.subckt s1_array VSS TOP BOT4 BOT3 BOT2 BOT1 BOT0 BOTD
 {units}
+X90 VSS VSS cap_cmim l=5u w=5u
+X91 VSS VSS cap_cmim l=5u w=5u
 .ends
 .subckt ra_core VDDA VSS XP XN OUTP OUTN FP FN
 X8 XP FP cap_cmim l=5u w=5u
@@ -58,13 +60,13 @@ def test_figures_fail_on_a_missing_doubled_or_garbled_figure(log):
 # -----------------------------------------------------------------------------
 
 def test_groups_and_unit_size(tmp_path):
-    sizes, unit = blocks.group_sizes(blocks.dac_units(netlist(tmp_path), "s1_dac"), 5)
+    sizes, unit = blocks.group_sizes(blocks.dac_units(netlist(tmp_path), "s1_array"), 5)
     assert sizes == [16, 8, 4, 2, 1, 1]
     assert unit == pytest.approx((5.0, 5.0))
 
 
 def test_a_missing_unit_shows_in_its_group(tmp_path):
-    sizes, _ = blocks.group_sizes(blocks.dac_units(netlist(tmp_path, (15, 8, 4, 2, 1, 1)), "s1_dac"), 5)
+    sizes, _ = blocks.group_sizes(blocks.dac_units(netlist(tmp_path, (15, 8, 4, 2, 1, 1)), "s1_array"), 5)
     assert sizes == [15, 8, 4, 2, 1, 1]
 
 
@@ -73,7 +75,7 @@ def test_units_of_two_sizes_or_no_cell_fail(tmp_path):
     text = path.read_text().replace("XCU1[0] TOP bot3 cap_cmim w=5u l=5u", "XCU1[0] TOP bot3 cap_cmim w=5u l=4u")
     path.write_text(text)
     with pytest.raises(MeasureError):
-        blocks.group_sizes(blocks.dac_units(path, "s1_dac"), 5)
+        blocks.group_sizes(blocks.dac_units(path, "s1_array"), 5)
     with pytest.raises(MeasureError):
         blocks.dac_units(path, "s2_dac")
 

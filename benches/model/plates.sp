@@ -2,6 +2,7 @@
 * plates.sp   Unit and top-plate capacitances of both DACs
 * ==============================================================================
 
+.include ../../build/s1_dac.spice
 .include ../../build/residue_amp.spice
 
 * Unit sizes as read from the DAC netlists
@@ -31,6 +32,20 @@ IU1       0        unit1  dc 0 ac 1
 IU2       0        unit2  dc 0 ac 1
 RU1       unit1    0      1g noisy=0
 RU2       unit2    0      1g noisy=0
+
+* ------------------------------------------------------------------------------
+* Stage-1 array alone
+* ------------------------------------------------------------------------------
+* Each group is driven in turn with its top plate held, so the current into
+* the top plate is that group's capacitance with the array's own coupling.
+XARRAY    0 atop a4 a3 a2 a1 a0 ad s1_array
+VATOP     atop     0      dc 0.6
+VA4       a4       0      dc 0.6 ac 0
+VA3       a3       0      dc 0.6 ac 0
+VA2       a2       0      dc 0.6 ac 0
+VA1       a1       0      dc 0.6 ac 0
+VA0       a0       0      dc 0.6 ac 0
+VAD       ad       0      dc 0.6 ac 0
 
 * ------------------------------------------------------------------------------
 * Stage 1 as TOPS opens
@@ -73,6 +88,15 @@ echo "unit1 = $&unit1"
 echo "unit2 = $&unit2"
 echo "plate1 = $&plate1"
 echo "plate2 = $&plate2"
+
+* group capacitances of the stage-1 array
+foreach group 4 3 2 1 0 d
+  alter va$group acmag = 1
+  ac lin 1 1meg 1meg
+  let found = abs(i(vatop)) / (2 * pi * 1e6)
+  echo "group$group = $&found"
+  alter va$group acmag = 0
+end
 .endc
 
 .end
