@@ -106,8 +106,8 @@ build/%.gds: layout/%.tcl | build/.home
 	HOME=$(CURDIR)/build/.home $(MAGIC) $< < /dev/null > build/$*.log 2>&1
 	@test -s $@ || { tail -20 build/$*.log; exit 1; }
 
-doc/%_layout.png: build/%.gds layout/%_png.py
-	klayout -zz -r layout/$*_png.py -rd gds=$< -rd png=$@
+doc/%_layout.png: build/%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd cell=$*
 
 # ------------------------------------------------------------------------------
 # Tests and the main run

@@ -34,7 +34,8 @@ XT2     vdda 0 t2p t2n clk pd o2p o2n comparator
 * through 1 GH. The inductors carry the input pair's current at DC and are
 * open from 1 kHz up, so the pair's noise current is integrated on DP and DN
 * as in a decision. They are 1 uH during the transient, which stalls with
-* 1 GH.
+* 1 GH, and while the pair's transconductance is read at 1 kHz with DP and
+* DN held.
 VN1P    n1p     0       dc {first} ac 1
 VN1N    n1n     0       {first}
 XN1     vdda 0 n1p n1n high pd h1p h1n comparator
@@ -62,22 +63,31 @@ set supply = "$&supply"
 * ------------------------------------------------------------------------------
 * Levels run down from VDDA + 100 mV, above the clock feedthrough at the edge,
 * to 60 mV in steps of 20 mV. Each noise run appends its spectrum to a file,
-* with the level and gm repeated beside every frequency.
+* with the level and gm repeated beside every frequency. The gm is the pair's
+* differential output current for 1 V on one input, so it needs no device
+* name, which an extracted comparator does not keep.
 destroy all
 delete all
-alter lh1p = 1G
-alter lh1n = 1G
-alter lh2p = 1G
-alter lh2n = 1G
 set appendwrite
 let level = $supply + 0.1
 while level > 0.05
   alter vhold1 dc = $&level
   alter vhold2 dc = $&level
-  op
   set held = "$&level"
-  set gm1 = "$&@n.xn1.xm1.nsg13_lv_nmos[gm]"
-  set gm2 = "$&@n.xn2.xm1.nsg13_lv_nmos[gm]"
+  alter lh1p = 1u
+  alter lh1n = 1u
+  alter lh2p = 1u
+  alter lh2n = 1u
+  ac lin 1 1k 1k
+  let pair1 = abs(i(lh1p) - i(lh1n))
+  let pair2 = abs(i(lh2p) - i(lh2n))
+  set gm1 = "$&pair1"
+  set gm2 = "$&pair2"
+  destroy all
+  alter lh1p = 1G
+  alter lh1n = 1G
+  alter lh2p = 1G
+  alter lh2n = 1G
 
   noise v(xn1.dn, xn1.dp) vn1p dec 10 1k 10G
   setplot noise1

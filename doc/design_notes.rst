@@ -460,6 +460,47 @@ step, which moves the residue error by 0.3 uV at tt and takes 11 % less CPU
 time. ``.ci/run`` gives the whole converter's configuration 12 cores' worth of
 runs, so that each planted fault reruns its four corners at once.
 
+1.16 Drawn comparator and first-stage array
+-------------------------------------------
+
+**Devices landed off their places in the comparator.** The script placed each
+device by a box that was taken to end at the implant edge, but Magic's box of
+an NMOS cell reaches 0.46 um beyond its ring centre line, as a PMOS cell's
+does. Every device is placed by its centre, from Magic's own box.
+
+**The kit's one-contact transistors failed pSD.i and pSD.j** on 23 devices.
+With one gate contact and a guard ring, the ring's implant comes within
+0.3 um of the gate end. Devices under 0.55 um have no ring, take their body
+from the rows' rings and wells, and lead their strips out sideways on
+Metal1.
+
+**Short gate bars failed M1.d** on 39 shapes. The free bar of a one-finger
+0.13 um device (0.51 x 0.16 um) and a 0.40 x 0.22 um gate pad are both under
+0.09 um2. The free bar is widened to 0.6 um and the pad to 0.42 um.
+
+**Leads of 0.16 um left Metal1 notches** (M1.b, 64 shapes) beside 0.5 um
+strips, and the strip vias of the flipped one-contact devices came 0.175 um
+from their gate pads (M2.b). A lead is as tall as its strip allows, up to
+0.3 um, and the sideways leads removed the Metal2 pads.
+
+**The first array's residue error was 10.2 mV at tt**, 3.2 mV over its row,
+with the units in a 6 x 6 core. Its TOP line ran in the gap above the core,
+along the top edges of the top row's plates, all of group 16, and the outer
+columns' strips passed more group-16 plates on their way. Group 16 gained
+2.3 fF to TOP outside its MIMs (0.52 fF a unit against 0.37 fF elsewhere),
+a weight error of one part in 270. The core is now 8 x 4 with a dummy top row
+set half a pitch across, the TopMetal1 strips leave between its units, and the
+TOP line runs above the ring. Group 16 carries 0.09 fF more than its share
+and the residue error is 3.9 mV at tt.
+
+**The array's dummy tabs failed MIM.e** on 31 shapes, reaching 0.52 um from the
+neighbour's MIM on TopMetal1. The TopMetal1 tab stops at the gap's edge and
+only the Metal5 tab crosses it.
+
+**Via pads of 0.44 um on neighbouring bottom-plate lines left 0.16 um notches**
+on Metal3 and Metal4. The lines use plain 0.3 um vias, which keep 0.055 um of
+enclosure.
+
 2 Departures from the plan
 ==========================
 

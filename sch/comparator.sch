@@ -60,13 +60,6 @@ C {lab_pin.sym} 720 40 0 0 {name=l29 lab=CKN}
 C {lab_pin.sym} 760 10 2 1 {name=l30 lab=CKI}
 C {lab_pin.sym} 760 70 2 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 760 40 2 1 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 740 160 0 0 {name=CW1 model=cparasitic C=4f}
-C {lab_pin.sym} 740 130 2 1 {name=l33 lab=CKI}
-C {lab_pin.sym} 740 190 2 1 {name=l34 lab=VSS}
-T {clock wiring} 780 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 860 160 0 0 {name=CW6 model=cparasitic C=4f}
-C {lab_pin.sym} 860 130 2 1 {name=l35 lab=CKN}
-C {lab_pin.sym} 860 190 2 1 {name=l36 lab=VSS}
 T {Preamplifier} 1000 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -60 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 -60 0 0 {name=l37 lab=CKI}
@@ -109,13 +102,6 @@ T {30 fF of DP's 50 fF, slows integration} 1480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 180 0 0 {name=CI2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 150 2 1 {name=l63 lab=DN}
 C {lab_pin.sym} 1440 210 2 1 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 300 0 0 {name=CW2 model=cparasitic C=3f}
-C {lab_pin.sym} 1440 270 2 1 {name=l65 lab=DP}
-C {lab_pin.sym} 1440 330 2 1 {name=l66 lab=VSS}
-T {preamplifier output wiring} 1480 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 400 0 0 {name=CW3 model=cparasitic C=3f}
-C {lab_pin.sym} 1440 370 2 1 {name=l67 lab=DN}
-C {lab_pin.sym} 1440 430 2 1 {name=l68 lab=VSS}
 T {StrongARM latch} 1700 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -60 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -60 0 0 {name=l69 lab=PD}
@@ -182,13 +168,6 @@ C {lab_pin.sym} 2260 460 0 0 {name=l113 lab=CKN}
 C {lab_pin.sym} 2300 430 2 1 {name=l114 lab=RN}
 C {lab_pin.sym} 2300 490 2 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 2300 460 2 1 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1580 400 0 0 {name=CW4 model=cparasitic C=2f}
-C {lab_pin.sym} 1580 370 2 1 {name=l117 lab=RP}
-C {lab_pin.sym} 1580 430 2 1 {name=l118 lab=VSS}
-T {latch wiring} 1620 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2140 400 0 0 {name=CW5 model=cparasitic C=2f}
-C {lab_pin.sym} 2140 370 2 1 {name=l119 lab=RN}
-C {lab_pin.sym} 2140 430 2 1 {name=l120 lab=VSS}
 T {Split detection} 200 560 0 0 0.3 0.3 {}
 T {A set input needs its own side high and the other side low. Both latch outputs rise together early in a slow decision, and that must never reach the output latch.} 200 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 740 0 0 {name=MDP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -317,10 +296,3 @@ C {lab_pin.sym} 1840 940 0 0 {name=l213 lab=PDB}
 C {lab_pin.sym} 1880 910 2 1 {name=l214 lab=latn2}
 C {lab_pin.sym} 1880 970 2 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1880 940 2 1 {name=l216 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 760 0 0 {name=CW7 model=cparasitic C=5f}
-C {lab_pin.sym} 2100 730 2 1 {name=l217 lab=OUTP}
-C {lab_pin.sym} 2100 790 2 1 {name=l218 lab=VSS}
-T {output wiring} 2140 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=CW8 model=cparasitic C=5f}
-C {lab_pin.sym} 2100 870 2 1 {name=l219 lab=OUTN}
-C {lab_pin.sym} 2100 930 2 1 {name=l220 lab=VSS}

@@ -11,7 +11,7 @@ T {group 16, UP[4] DN[4]} -40 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=CW4 model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=BOT4}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=VSS}
-T {bottom-plate route} 390 -10 0 0 0.2 0.2 {}
+T {route to the array edge} 390 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MI4 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=BOT4}
@@ -642,7 +642,7 @@ T {top plate to VCM} 4160 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 4500 0 0 0 {name=CWT model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 4500 -30 0 1 {name=l417 lab=TOP}
 C {lab_pin.sym} 4500 30 0 1 {name=l418 lab=VSS}
-T {top-plate route} 4590 -10 0 0 0.2 0.2 {}
+T {top-plate route outside the array} 4590 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=MNT l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l419 lab=TOP}
 C {lab_pin.sym} 4220 230 0 1 {name=l420 lab=VCM}

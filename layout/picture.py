@@ -1,28 +1,30 @@
 # ==============================================================================
-# ra_core_png.py   Picture of the drawn residue amplifier core
+# picture.py   Picture of a drawn leaf for the datasheet
 # ==============================================================================
-# Run as: klayout -zz -r layout/ra_core_png.py -rd gds=GDS -rd png=PNG
+# Run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG -rd cell=CELL
 
 import os
 
 import pya
 
 PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-CAPTION = "ra_core: build/ra_core.gds from layout/ra_core.tcl, picture from make doc/ra_core_layout.png"
 HIDDEN = {(189, 4), (14, 0), (7, 0), (28, 0), (52, 0), (128, 0), (111, 0)}
+WIDTH = 900
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(PROPERTIES)
 
-# caption under the core
+# caption under the cell, sized to its width
 layout = view.cellview(0).layout()
 top = layout.top_cell()
 box = top.dbbox()
-top.shapes(layout.layer(255, 0)).insert(pya.DText(CAPTION, box.left, box.bottom - 4.0))
+size = box.width() / 45.0
+caption = f"{cell}: build/{cell}.gds from layout/{cell}.tcl, picture from make doc/{cell}_layout.png"
+top.shapes(layout.layer(255, 0)).insert(pya.DText(caption, box.left, box.bottom - 1.5 * size))
 view.add_missing_layers()
 view.set_config("text-visible", "true")
-view.set_config("default-text-size", "2.2")
+view.set_config("default-text-size", f"{size:.2f}")
 view.set_config("background-color", "#ffffff")
 
 # implant and marker layers only clutter the picture
@@ -34,5 +36,6 @@ for node in view.each_layer():
         node.frame_color = node.fill_color = 0x000000
 
 view.max_hier()
-view.zoom_box(box.enlarged(2.0, 8.0))
-view.save_image(png, 800, 1100)
+frame = box.enlarged(0.05 * box.width(), 0.05 * box.height() + 2.0 * size)
+view.zoom_box(frame)
+view.save_image(png, WIDTH, int(WIDTH * frame.height() / frame.width()))

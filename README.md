@@ -7,8 +7,9 @@ amplifier, a fully differential two-stage Miller OTA with switched-capacitor com
 to a 6-bit set-and-down second stage, which converts while the first stage takes the next sample. The amplifier
 nulls its own offset in every reset phase through a small auxiliary input pair, so no code depends on the matching of
 its input pair. One bit of redundancy is removed by digital correction, CODE = 32·D1 + D2 − 16, clipped to 0…1023.
-The leaf cells are xschem schematics of sg13_lv devices and the kit's cap_cmim, and the residue amplifier's core
-(`ra_core`) is drawn by a Magic Tcl script and simulated from its extraction. The sequencer and correction,
+The leaf cells are xschem schematics of sg13_lv devices and the kit's cap_cmim. Three of them are drawn by Magic Tcl
+scripts and simulated from their extractions: the residue amplifier's core (`ra_core`), the comparator and the
+first-stage capacitor array (`s1_array`). The sequencer and correction,
 `kudova_ctrl`, are SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ## 1 Block diagram
@@ -17,13 +18,15 @@ The diagram below shows the two stages, the residue amplifier and the logic.
 
 ```
  VINP ─500Ω─┬─[bootstrap]─┐
-            └──────────── s1_dac (P) ─TOP1P─┬─[comparator]────────┐
+            └──────────── s1_dac (P) ─TOP1P─┬─[comparator*]───────┐
  VINN ─500Ω─┬─[bootstrap]─┐                 │                     │
             └──────────── s1_dac (N) ─TOP1N─┤                     ▼
-                                            └─[residue_amp]─OUTP/N─ s2_dac (P,N) ─TOP2─[comparator]─┐
- IBIAS ─[bias]─ VBN VBP VBPC ─────────────── (ra_core drawn, ra_switch)                              ▼
- CLK, PD ───────────────────────────────► kudova_ctrl (sequencer, SAR registers, correction) ◄───────┘
+                                            └─[residue_amp]─OUTP/N─ s2_dac (P,N) ─TOP2─[comparator*]─┐
+ IBIAS ─[bias]─ VBN VBP VBPC ─────────────── (ra_core*, ra_switch)                                    ▼
+ CLK, PD ───────────────────────────────► kudova_ctrl (sequencer, SAR registers, correction) ◄────────┘
  VREFP VREFN VCM ─[ref_decap]─ DACs, CMFB                          └──► CODE[9:0], VALID
+
+ s1_dac = s1_array* (capacitor array) + s1_switch (switches and drivers)      * drawn and extracted
 ```
 
 ## 2 Results
@@ -109,7 +112,7 @@ make test
 ```
 
 `make` alone netlists every schematic into `build/`, builds the two co-simulation libraries of the logic and
-writes the drawn core's GDS from its Magic script. `make model`, `make logic` and `make flow` run the behavioural
+writes the GDS of each drawn leaf from its Magic script. `make model`, `make logic` and `make flow` run the behavioural
 model, the logic's bench and reset test, and the OpenROAD flow of the logic at tt. `make datasheet` draws the
 datasheet's curves from the figures of a sign-off run in `build/signoff/kudova`. `make recorded` runs the records
 that are too long for CI.
@@ -184,8 +187,8 @@ The repository is laid out as follows.
 
 | Path | Content |
 |---|---|
-| `sch/` | Leaf cells, `residue_amp` and the top level `kudova`, xschem schematics and symbols |
-| `layout/` | Magic Tcl script of the drawn core `ra_core` and the script of its picture |
+| `sch/` | Leaf cells, the levels `s1_dac` and `residue_amp` above them and the top level `kudova`, xschem schematics and symbols |
+| `layout/` | Magic Tcl scripts of the drawn leaves `ra_core`, `comparator` and `s1_array`, and the script of their pictures |
 | `rtl/` | `kudova_ctrl` and its d_cosim wrapper `kudova_cosim` |
 | `benches/` | ngspice decks and the command benches of the whole converter, the model (block runs in `benches/model/`), the logic (testbenches in `benches/logic/`) and the flow |
 | `flow/` | ORFS configuration, constraints and timing and power scripts of `kudova_ctrl` |
