@@ -483,6 +483,40 @@ strips, and the strip vias of the flipped one-contact devices came 0.175 um
 from their gate pads (M2.b). A lead is as tall as its strip allows, up to
 0.3 um, and the sideways leads removed the Metal2 pads.
 
+**The first drawn comparator had a systematic offset above 1 mV at high
+common mode.** With it in the whole converter's configuration, the stage-2
+range run at tt found wrong decisions at +-1 mV from 0.96 V, below the
+top plates' 1.06 V (margin -105 mV against +328 mV on the schematic), and
+three ``offset2`` samples at 1.08 V read 11.8, 7.4 and 0.3 mV. The same three
+draws on the extracted devices with the wiring capacitances taken out read
+5.3, 1.2 and -2.4 mV, so the wiring added about 5 mV. The pairs were loaded
+unequally, DP/DN 9.10/9.70 fF, RP/RN 16.3/18.4 fF, SETP/SETN 5.0/6.6 fF and
+OUTP/OUTN 10.7/12.6 fF, because PDB, CKN, PD and FOOT ran beside one side
+only. Adding 0.6 fF to DP and 0.5 fF to SP alone, in a scratch netlist,
+gave wrong decisions at 0.6 V, so the integrating preamplifier turns a
+fraction of a femtofarad into a millivolt. MF and MH are now drawn as two
+halves at both ends of their rows, every single net (CKN, CKI, PD, PDB,
+FOOT, TAIL, HEAD) climbs on the axis or has a mirrored dummy riser, and each
+pair's lines run between two lines of the same nets. Every pair now matches
+to 0.06 fF in total and every coupling to a clock, TAIL or LT line to
+0.015 fF, and the range run's margin is +214, +129, +131 and +344 mV at tt,
+ss_cold, ss_hot and ff_hot (scratch runs of the ``range2`` bench). The
+copied lines and shields raised the comparator's wiring from 160 to 204 fF.
+A first round that matched DP/DN alone made tt worse (wrong decisions from
+0.72 V), because 0.1 to 0.4 fF was left on RP/RN and SP/SN. Averaging the
+extracted capacitances of each mirror pair in a scratch netlist showed which
+pairs mattered.
+
+**The first drawn comparator's offset sigma was 1.93 mV against 1.53 mV on
+the schematic**, over the same 30 seeds at tt. With every wiring capacitance
+removed from the extracted netlist the same seeds read 1.94 mV, so the rise
+is the draw's and not the wiring's. The extracted netlist lists its
+devices in another order and draws each one anew, and a sigma from 30
+samples is itself uncertain by about 13 %. On the first layout the wiring
+moved the mean by -0.35 mV at 0.6 V. On the symmetric layout a scratch run
+without mismatch reads a systematic offset of +0.10 mV at 0.6 V and
++0.35 mV at 1.06 V.
+
 **The first array's residue error was 10.2 mV at tt**, 3.2 mV over its row,
 with the units in a 6 x 6 core. Its TOP line ran in the gap above the core,
 along the top edges of the top row's plates, all of group 16, and the outer

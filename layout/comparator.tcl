@@ -226,6 +226,14 @@ proc rail {y x} {
 # PMOS row R4, output NMOS row R5. The preamplifier and latch are mirrored
 # about x = 0. The clock buffers sit at the top in the middle of R4 and R5,
 # so CLK, CKN and CKI never come below R2 and stay clear of INP and INN.
+#
+# Half a femtofarad more on one side of a pair is enough to turn a 1 mV
+# decision, so every pair must see the same neighbours, net by net. A pair
+# that crosses the axis runs on two adjacent lines, and these lie between two
+# lines that carry the same nets (DP and DN between copies of the R2 drain
+# line and FOOT, RN and RP between copies of CKN and CKI, OUTP and OUTN
+# between copies of the SET line, the latch gates between copies of the split
+# line). Single nets run on the axis or get a dummy at the mirror position.
 
 set vss  21.6
 set vdda 20.7
@@ -233,12 +241,16 @@ set top  44.0
 
 # heights of the Metal3 lines
 array set line {
-    inp      0.8    inn      1.4
-    dp      14.5    dn      15.1    under_r2 15.8   foot    16.4
-    cki     19.8    ckn     20.4    rn      21.0    rp      21.6
-    lt      28.2    pair    28.8    source  29.4    head    30.0    under_r4 30.8
-    outp    35.4    outn    36.0    set     36.6    split   37.2
-    gate_rp 37.8    gate_rn 38.4    pdb     39.0    pd      39.6    over_r5 43.2
+    inp        0.8   inn        1.4
+    foot_low   13.2  under_dp   13.8  dp         14.5  dn         15.1
+    under_r2   15.8  foot       16.4
+    cki        19.2  ckn        19.8  rn         20.4  rp         21.0
+    ckn_over   21.6  cki_over   22.2
+    lt         28.2  pair       28.8  source     29.4  head       30.0
+    under_r4   30.8
+    set_under  34.8  outp       35.4  outn       36.0  set        36.6
+    split      37.2  gate_rp    37.8  gate_rn    38.4  split_over 39.0
+    pdb        39.6  pd         40.2  over_r5    43.2
 }
 
 # ------------------------------------------------------------------------------
@@ -261,11 +273,12 @@ foreach name {DQ1 DQ2 DQ3 DQ4} { dummy $name }
 # gates
 gateline XM1a $line(inp)
 gateline XM2a $line(inn)
+metal2 [geo XM2a xc] [expr {$line(inp) - 0.15}] $line(inn)
 track $line(inp) -1.6 1.6
 track $line(inn) -1.6 1.6
 gatestack XM2b
 gatestack XM1b
-riser -1.6 $line(inn) [geo XM2b gy] [list $line(inn)]
+riser -1.6 $line(inp) [geo XM2b gy] [list $line(inn)]
 riser 1.6 $line(inp) [geo XM1b gy] [list $line(inp)]
 pin INP m3 0 $line(inp)
 pin INN m3 0 $line(inn)
@@ -279,13 +292,19 @@ foreach x {-0.81 0.81} {
     metal2 $x [expr {$y0 - 0.17}] [expr {[geo XM1b dbot] + 0.385}]
 }
 hw m2 7.98 -0.94 0.94
-metal2 -0.81 9.5 17.79
+
+# up the axis, with a jog to MT's left strip
+metal2 0 7.85 17.43
+rect m2 -0.86 17.17 0.86 17.43
+metal2 -0.73 17.17 17.79
 
 # drains: lower row stacked to risers, upper row up on Metal2
 stripstack XM1a 0
 stripstack XM2a 1
 stub XM2b 0 $line(dn)
 stub XM1b 1 $line(dp)
+metal2 [viax XM1b 1] $line(dp) [expr {$line(dn) + 0.15}]
+foreach {x1 x2} {-7.29 -4.35 -2.86 -1.2 1.2 2.86 4.35 7.29} { track $line(under_dp) $x1 $x2 }
 track $line(dp) -8.0 2.39
 track $line(dn) -2.39 8.0
 
@@ -319,43 +338,57 @@ foreach side {-1 1} {
     pad via4 [expr {$side * $vss}] $line(dp) 0.5 0.5
 }
 
-# DN's line is 0.6 um above DP's, so both drops sit at DP's height and DN's
-# Metal4 pad is stretched up to its line
-rect m4 7.6 $line(dp) 8.4 [expr {$line(dn) + 0.4}]
+# DN's line is 0.6 um above DP's, so both drops sit at DP's height and both
+# Metal4 pads are stretched up to DN's line
+foreach side {-1 1} {
+    rect m4 [expr {$side * 7.6}] $line(dp) [expr {$side * 8.4}] [expr {$line(dn) + 0.4}]
+}
 
 # ------------------------------------------------------------------------------
 # Row R2: latch NMOS, preamplifier tail and PD footer
 # ------------------------------------------------------------------------------
+# The PD footer is split into MF and MFL at the row ends, and LVS merges the
+# halves. MS1 and MS2 take their drains on the outer strips, away from MT.
 
 foreach {name w l xl} {
     MS3 0.5 0.13 -7.325   M3 1 0.3 -5.195   MS1 0.5 0.13 -2.895
     MT  0.4 0.13 -0.765
     MS2 0.5 0.13  1.365   M4 1 0.3  3.495   MS4 0.5 0.13  5.795
-    MF  2   0.13  7.925
+    MFL 1   0.13 -9.455   MF  1   0.13  7.925
 } {
     mos $name nmos $w $l $xl 17.0
 }
 
 # sources to VSS
-foreach {name i} {MS3 1 M3 1 MS1 0 MS2 1 M4 0 MS4 0 MF 1} { bridge $name $i }
+foreach {name i} {MFL 0 MS3 1 M3 1 MS1 1 MS2 0 M4 0 MS4 0 MF 1} { bridge $name $i }
 
 # drains to the lines below the row
 stub MS3 0 $line(under_r2)
 stub M3 0 $line(under_r2)
-stub MS1 1 $line(under_r2)
-stub MS2 0 $line(under_r2)
+stub MS1 0 $line(under_r2)
+stub MS2 1 $line(under_r2)
 stub M4 1 $line(under_r2)
 stub MS4 1 $line(under_r2)
-track $line(under_r2) -7.29 -3.64
-track $line(under_r2) -1.4 -1.2
-track $line(under_r2) 1.2 1.4
-track $line(under_r2) 3.64 7.29
+track $line(under_r2) -7.29 -4.35
+track $line(under_r2) -2.86 -1.2
+track $line(under_r2) 1.2 2.86
+track $line(under_r2) 4.35 7.29
 
-# tail strip on the quad's tail line, foot to MF
+# tail strip on the quad's tail line, foot to MF and MFL. The foot strip
+# climbs on Metal3, with a dummy over the tail strip.
 tap MT 0
-stub MT 1 $line(foot)
+set y [tap MT 1]
+pad m2 [viax MT 1] $y 0.48 0.3
+pad via2 [viax MT 1] $y 0.2 0.2
+foreach x {-0.73 0.73} { vw m3 $x $line(foot) [expr {$y + 0.15}] }
 stub MF 0 $line(foot)
-track $line(foot) 0.73 8.435
+stub MFL 1 $line(foot)
+track $line(foot) -8.435 8.435
+track $line(foot_low) -8.435 8.435
+foreach x {-8.435 8.435} {
+    metal2 $x [expr {$line(foot_low) - 0.15}] $line(foot)
+    pad via2 $x $line(foot_low) 0.2 0.2
+}
 
 # gates: CKN on the resets, CKI on the tail, cross-coupled pair to RN and RP
 foreach name {MS3 MS1 MS2 MS4} { gateline $name $line(ckn) }
@@ -363,21 +396,23 @@ gateline MT $line(cki)
 gateline M3 $line(rn)
 gateline M4 $line(rp)
 gatestack MF
+gatestack MFL
 
 # ------------------------------------------------------------------------------
 # Row R3: latch PMOS and preamplifier reset loads (flipped)
 # ------------------------------------------------------------------------------
+# The PD header is split into MH and MHL like the footer.
 
 foreach {name w l xl} {
     MR1 1 0.13 -7.87   M5 2 0.3 -5.64   MA1 4 0.5 -3.34
     MLT 4 0.13 -0.765
     MA2 4 0.5   1.44   M6 2 0.3  3.94   MR2 1 0.13 6.34
-    MH  4 0.13  8.67
+    MH  2 0.13  8.67   MHL 2 0.13 -10.2
 } {
     mos $name pmos $w $l $xl 22.4 1
 }
 
-foreach {name i} {MR1 0 MR2 1 MH 1} { bridge $name $i }
+foreach {name i} {MHL 0 MR1 0 MR2 1 MH 1} { bridge $name $i }
 
 # strips up to the lines above the row
 stub M5 0 $line(pair)
@@ -386,17 +421,22 @@ stub MA1 0 $line(source)
 stub MA1 1 $line(lt)
 stub MLT 0 $line(lt)
 stub MLT 1 $line(head)
+
+# HEAD dummy above LT's strip
+metal2 [sx MLT 0] [expr {$line(lt) + 0.36}] [expr {$line(head) + 0.15}]
+pad via2 [sx MLT 0] $line(head) 0.2 0.2
 stub MA2 0 $line(lt)
 stub MA2 1 $line(source)
 stub M6 0 $line(source)
 stub M6 1 $line(pair)
 stub MH 0 $line(head)
+stub MHL 1 $line(head)
 track $line(lt) -1.95 1.95
-track $line(pair) -5.13 -3.64
-track $line(pair) 3.64 5.13
+track $line(pair) -7.5 -4.35
+track $line(pair) 4.35 7.5
 track $line(source) -4.45 -1.2
 track $line(source) 1.2 4.45
-track $line(head) 0.255 9.18
+track $line(head) -9.18 9.18
 
 # reset drains and input gates take the preamplifier outputs from risers
 stripstack MR1 1
@@ -404,22 +444,25 @@ stripstack MR2 0
 gatestack MA1
 gatestack MA2
 gatestack MH
+gatestack MHL
 
 # gates down to the lines between R2 and R3; the pair's gates share a
 # landing with the R2 gate of the same net
-gateline MR1 $line(cki)
-gateline MR2 $line(cki)
+gateline MR1 $line(cki_over)
+gateline MR2 $line(cki_over)
 gateline MLT $line(ckn)
 gateline M5 $line(rn)
 gateline M6 $line(rp)
 rect m2 [expr {[geo M5 xc] - 0.13}] [expr {$line(rn) - 0.15}] [expr {[geo M3 xc] + 0.13}] [expr {$line(rn) + 0.15}]
 rect m2 [expr {[geo M4 xc] - 0.13}] [expr {$line(rp) - 0.15}] [expr {[geo M6 xc] + 0.13}] [expr {$line(rp) + 0.15}]
 track $line(cki) -7.105 7.105
+track $line(cki_over) -7.105 7.105
 track $line(ckn) -6.56 6.56
-track $line(rn) [geo M5 xc] 3.64
-track $line(rp) -3.64 [geo M6 xc]
+track $line(ckn_over) -6.56 6.56
+track $line(rn) [geo M5 xc] 4.35
+track $line(rp) -4.35 [geo M6 xc]
 
-rect nwell -8.33 21.94 10.66 28.04
+rect nwell -10.66 21.94 10.66 28.04
 
 # ------------------------------------------------------------------------------
 # Rows R4 and R5: split detection, output latch and clock buffers
@@ -482,7 +525,7 @@ foreach {a b} {MLP3 MLP2 MDP3 MDP2 MCKP1 MCKP2 MDP5 MDP6 MLP5 MLP6
 foreach {name i} {MLP2 0 MLP1 1 MDP3 1 MDP1 1 MPDP 1 MCKP1 1 MCKIP 0 MDP4 0 MDP6 0 MLP4 0 MLP5 1} {
     stub $name $i $line(under_r4)
 }
-foreach {x1 x2} {-16.98 -13.02 -10.52 -10 -5.335 -5 -3.02 -2.9 -0.6 -0.52 0.6 3.495
+foreach {x1 x2} {-16.98 -13.02 -10.52 -10 -5.335 -5 -3.02 -2.9 -0.52 0 0.65 3.495
                  5 5.335 10 10.52 13.02 16.98} {
     track $line(under_r4) $x1 $x2
 }
@@ -491,7 +534,7 @@ foreach {x1 x2} {-16.98 -13.02 -10.52 -10 -5.335 -5 -3.02 -2.9 -0.6 -0.52 0.6 3.
 foreach {name i} {MLN1 1 MDN2 1 MDN1 1 MPDN 1 MCKN1 0 MCKIN 0 MDN4 0 MDN5 0 MLN4 0} {
     stub $name $i $line(over_r5)
 }
-foreach {x1 x2} {-15 -13.495 -10 -8.02 -5.995 -5 -3.02 -2.9 -1.505 -0.6 0.6 3.495
+foreach {x1 x2} {-15 -13.495 -10 -8.02 -5.995 -5 -3.02 -2.9 -1.505 0 0.65 3.495
                  5 5.995 8.02 10 13.495 15} {
     track $line(over_r5) $x1 $x2
 }
@@ -499,42 +542,60 @@ foreach {x1 x2} {-15 -13.495 -10 -8.02 -5.995 -5 -3.02 -2.9 -1.505 -0.6 0.6 3.49
 # gate lines between R4 and R5
 track $line(outp) -15 16.25
 track $line(outn) -16.25 15
-track $line(set) -13.75 -10
-track $line(set) -1.9 -1.25
-track $line(set) -0.6 3.75
-track $line(set) 10 13.75
+foreach name {set_under set} {
+    foreach {x1 x2} {-13.75 -10 -9.35 -2.55 -1.9 -1.25 0 3.75 4.4 9.35 10 13.75} { track $line($name) $x1 $x2 }
+}
 track $line(split) -11.25 -5
 track $line(split) 5 11.25
+track $line(split_over) -11.25 -5
+track $line(split_over) 5 11.25
+foreach name {split split_over} { track $line($name) -4.35 4.35 }
 track $line(gate_rp) -8.75 6.25
 track $line(gate_rn) -6.25 8.75
-track $line(pdb) -2.9 18.75
-track $line(pd) -4.4 9.435
+track $line(pdb) -18.75 18.75
+track $line(pd) -9.435 9.435
 
 rect nwell -19.975 31.14 19.975 35.24
+
+# PDB shields between the split detectors and the PD and clock buffers
+foreach x {-4.25 4.25} {
+    metal2 $x [expr {$line(under_r4) - 0.15}] [expr {$line(over_r5) + 0.15}]
+    foreach name {under_r4 pdb over_r5} { pad via2 $x $line($name) 0.2 0.2 }
+    foreach name {under_r4 over_r5} { hw m3 $line($name) [expr {$x - 0.34}] [expr {$x + 0.34}] }
+}
 
 # ------------------------------------------------------------------------------
 # Risers
 # ------------------------------------------------------------------------------
-# Each internal pair climbs on Metal4 risers mirrored about x = 0.
+# Each internal pair climbs on Metal4 risers mirrored about x = 0. RP and RN
+# step out to x = 7.5 on the pair line to pass R4 away from the buffers. CKN
+# climbs on the axis, CKI beside it, and CKI, PD and PDB have dummy risers.
 
 foreach side {-1 1} {
     set lo [expr {$side < 0 ? $line(dp) : $line(dn)}]
     riser [expr {$side * 2.39}] [geo XM1a vy] [geo MA1 gy] [list $lo]
     riser [expr {$side * 6.85}] $lo [geo MR1 vy] [list $lo]
-    riser [expr {$side * 1.2}] $line(under_r2) $line(source) [list $line(under_r2) $line(source)]
+    riser [expr {$side * 1.2}] $line(under_dp) $line(source) [list $line(under_dp) $line(under_r2) $line(source)]
     riser [expr {$side * 15.0}] $line(under_r4) $top [list $line(under_r4) $line([expr {$side < 0 ? "outp" : "outn"}]) $line(over_r5)]
-    riser [expr {$side * 10.0}] $line(under_r4) $line(over_r5) [list $line(under_r4) $line(set) $line(over_r5)]
-    riser [expr {$side * 5.0}] $line(under_r4) $line(over_r5) [list $line(under_r4) $line(split) $line(over_r5)]
+    riser [expr {$side * 10.0}] $line(under_r4) $line(over_r5) [list $line(under_r4) $line(set_under) $line(set) $line(over_r5)]
+    riser [expr {$side * 5.0}] $line(under_r4) $line(over_r5) [list $line(under_r4) $line(split) $line(split_over) $line(over_r5)]
 }
-riser -3.64 $line(under_r2) $line(gate_rp) [list $line(under_r2) $line(rp) $line(pair) $line(gate_rp)]
-riser 3.64 $line(under_r2) $line(gate_rn) [list $line(under_r2) $line(rn) $line(pair) $line(gate_rn)]
-riser -0.6 $line(ckn) $line(over_r5) [list $line(ckn) $line(under_r4) $line(set) $line(over_r5)]
-riser 0.6 $line(cki) $line(over_r5) [list $line(cki) $line(under_r4) $line(over_r5)]
-riser -2.9 $line(under_r4) $line(over_r5) [list $line(under_r4) $line(pdb) $line(over_r5)]
-riser 8.69 [geo MF gy] $line(pdb) [list $line(pdb)]
-riser 9.435 [geo MH gy] $line(pd) [list $line(pd)]
+riser -4.35 $line(under_dp) $line(pair) [list $line(under_dp) $line(under_r2) $line(rp) $line(pair)]
+riser 4.35 $line(under_dp) $line(pair) [list $line(under_dp) $line(under_r2) $line(rn) $line(pair)]
+riser -7.5 $line(pair) $line(gate_rn) [list $line(pair) $line(gate_rp)]
+riser 7.5 $line(pair) $line(gate_rn) [list $line(pair) $line(gate_rn)]
+riser 0 $line(ckn) $line(over_r5) [list $line(ckn) $line(ckn_over) $line(under_r4) $line(set_under) $line(set) $line(over_r5)]
+riser 0.65 $line(cki) $line(over_r5) [list $line(cki) $line(cki_over) $line(under_r4) $line(over_r5)]
+riser -0.65 $line(cki) $line(source) [list $line(cki) $line(cki_over)]
+riser -2.9 $line(under_r4) $line(over_r5) [list $line(under_r4) $line(set_under) $line(set) $line(split) $line(split_over) $line(pdb) $line(over_r5)]
+foreach side {-1 1} {
+    riser [expr {$side * 8.69}] [geo MF gy] $line(pdb) [list $line(set_under) $line(set) $line(pdb)]
+    riser [expr {$side * 9.435}] [geo MH gy] $line(pd) [list $line(pd)]
+}
 riser -4.4 $line(pd) $top [list $line(pd)]
-riser -1.9 $line(set) $top [list $line(set)]
+riser 4.4 $line(pd) $top [list $line(pd)]
+riser 2.9 $line(under_r4) $line(over_r5) [list $line(split) $line(split_over) $line(pdb)]
+riser -1.9 $line(set_under) $top [list $line(set_under) $line(set)]
 
 pin OUTP m4 -15.0 43.8
 pin OUTN m4 15.0 43.8
