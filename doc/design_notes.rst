@@ -517,6 +517,17 @@ moved the mean by -0.35 mV at 0.6 V. On the symmetric layout a scratch run
 without mismatch reads a systematic offset of +0.10 mV at 0.6 V and
 +0.35 mV at 1.06 V.
 
+**The symmetric comparator's offset at 1.08 V spreads more than the
+schematic's.** The ``offset2`` bench at tt reads a sigma of 3.58 mV over its
+30 seeds against 2.56 mV on the schematic. The same 30 draws on the
+extracted devices without their wiring capacitances read 2.90 mV, with
+means of -0.37 and -0.34 mV, so the wiring adds spread and no systematic
+offset. At 1.08 V the preamplifier's gain is low when the latch fires, and
+the heavier latch and preamplifier nodes (RP/RN 20.2 fF, SP/SN 8.2 fF of
+wiring) leave the latch's own mismatch a larger share. The row is met with
+0.42 mV to spare. Lighter pair lines, with space in place of the copied
+neighbour lines, would win some of it back.
+
 **The first array's residue error was 10.2 mV at tt**, 3.2 mV over its row,
 with the units in a 6 x 6 core. Its TOP line ran in the gap above the core,
 along the top edges of the top row's plates, all of group 16, and the outer
