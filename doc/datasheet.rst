@@ -22,8 +22,9 @@ input pair. One bit of redundancy covers first-stage decision errors up to
 
 CODE is offset binary, 0 at VINP - VINN = -0.5 V and 1023 at +0.5 V, and one
 LSB is 0.977 mV. The analog cells are transistor-level schematics of sg13_lv
-devices and the kit's cap_cmim. The residue amplifier's core is drawn
-(section 10) and every whole-converter bench simulates its extraction. The
+devices and the kit's cap_cmim. The residue amplifier's core, the
+comparator and the first-stage capacitor array are drawn (section 10), and
+every whole-converter bench simulates their extractions. The
 sequencer and correction are the SystemVerilog module ``kudova_ctrl``, which
 is routed on sg13g2_stdcell by the kit's OpenROAD flow (section 9).
 
@@ -133,9 +134,11 @@ after PD falls. From then on every code is within 3 LSB of its settled value.
 
 The table gives every row of the specification at each corner that it names,
 with the bench that made the figure and its source: the behavioural model,
-transistor-level schematics, or the extracted layout of the drawn core. Every
-figure comes from ``signoff run signoff/kudova.toml`` in the clean-clone
-``.ci/run`` of commit 443bd8a. The corners are tt (1.20 V, 27 C), ss_cold
+transistor-level schematics, or the extracted layouts of the three drawn
+leaves (``ra_core``, ``comparator`` and ``s1_array``), which every bench of the
+whole converter simulates with the other leaves' schematics. Every figure
+comes from ``signoff run signoff/kudova.toml`` in the clean-clone ``.ci/run``
+of commit 35c3fd2. The corners are tt (1.20 V, 27 C), ss_cold
 (1.08 V, -40 C, worst-case passives), ss_hot (1.08 V, 125 C, worst-case
 passives) and ff_hot (1.32 V, 125 C, best-case passives).
 
@@ -152,81 +155,81 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
      - Source, bench
    * - Residue error at full-scale residue (mV)
      - <= 7
-     - 3.47
-     - 3.51
-     - 4.14
-     - 4.38
-     - extracted core, ``residue``
+     - 1.24
+     - 0.79
+     - 0.12
+     - 0.82
+     - extracted leaves, ``residue``
    * - Code error, eight DC inputs (LSB)
      - <= 3
      - 0
      - 0
      - 0
-     - 0
-     - extracted core, ``converter``
+     - 1
+     - extracted leaves, ``converter``
    * - First-stage comparator offset sigma, 30 samples (mV)
      - <= 4
-     - 1.54
+     - 2.06
      -
      -
      -
-     - schematic, ``offset``
+     - extracted comparator, ``offset``
    * - SNDR at -1 dBFS, 0.45 MHz (dB)
      - >= 55
-     - 59.2
-     - 58.6
-     - 58.7
-     - 58.9
+     - 59.4
+     - 60.1 (high)
+     - 58.8
+     - 59.0
      - model, ``model``
    * - Power at 2 MS/s, analog (mW)
      - <= 1.5
-     - 0.292
+     - 0.295
      -
      -
      -
-     - extracted core, ``sine``
+     - extracted leaves, ``sine``
    * - Wake-up from PD falling (us)
      - <= 2
      - 1.31
      - 1.31
      - 1.31
      - 1.31
-     - extracted core, ``wakeup``
+     - extracted leaves, ``wakeup``
    * - VDDA current in PD (uA)
      - <= 5
      -
      -
      -
      - 0.72
-     - extracted core, ``sleep``
+     - extracted leaves, ``sleep``
    * - SNDR of a coherent sine record, transistors (dB)
      - >= 55
-     - 61.6
+     - 60.1
      -
      -
      -
-     - extracted core, ``sine``
+     - extracted leaves, ``sine``
    * - Model against transistors, eight DC codes (LSB)
      - <= 1
      - 0
      - 0
      - 0
-     - 0
-     - model and extracted core, ``converter``
+     - 1
+     - model and extracted leaves, ``converter``
    * - Residue loop phase margin (deg)
      - >= 60
-     - 87.4
-     - 108.0
-     - 90.5
-     - 81.2
-     - extracted core, ``loop``
+     - 87.6
+     - 108.1
+     - 90.8
+     - 81.5
+     - extracted leaves, ``loop``
    * - CMFB loop phase margin (deg)
      - >= 45
-     - 56.4
-     - 56.9
+     - 56.5
+     - 58.1
      - 58.8
      - 51.7
-     - extracted core, ``loop``
+     - extracted leaves, ``loop``
    * - Logic bench failures (count)
      - 0
      - 0
@@ -264,17 +267,17 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
      - routed logic, ``flow``
    * - Stretch: SNDR at -1 dBFS, 0.45 MHz (dB)
      - >= 58
-     - 59.2
+     - 59.4
      -
      -
      -
      - model, ``model``
    * - Stretch: largest DNL magnitude (LSB)
      - <= 0.5
-     - 0.40
-     - 0.39
-     - 0.41
-     - 0.43
+     - 0.24
+     - 0.22
+     - 0.23
+     - 0.21
      - model, ``model``
 
 The power row is the mean over the sine record of every supply, reference,
@@ -282,8 +285,9 @@ common-mode and bias source. The logic runs as RTL in that record and draws
 nothing there, so its power is taken from the flow: 0.239 mW for the routed
 logic at the typical Liberty corner (1.20 V, 25 C) with the activity of a
 gate-level simulation of ten frames. The macro draws about 0.53 mW in all at
-tt. In PD the ``sleep`` bench reads 1.37 uA from VDDD beside the 0.73 uA from
-VDDA at ff_hot. The sine record's SNDR holds quantization, settling and
+tt. In PD the ``sleep`` bench reads 1.37 uA from VDDD beside the 0.72 uA from
+VDDA at ff_hot. The model's SNDR at ss_cold lacks the held nulling noise in
+this run and is too high (section 7). The sine record's SNDR holds quantization, settling and
 distortion but no device noise, because ngspice's devices are silent in a
 transient. The model's figures hold the noise estimates of section 7.
 
@@ -303,66 +307,66 @@ alone would not catch a fault.
      - Source, bench
    * - Residue amplifier offset sigma at the input, 30 samples (mV)
      - <= 0.5
-     - 0.14
+     - 0.17
      -
      -
      -
-     - extracted core, ``amp_offset``
+     - extracted leaves, ``amp_offset``
    * - Offset nulling loop phase margin (deg)
      - >= 45
      - 70.0
      - 56.5
      - 66.6
      - 68.7
-     - extracted core, ``loop``
+     - extracted leaves, ``loop``
    * - Settled wake-up code against ideal (LSB)
      - <= 3
      - 0
      - 0
      - 0
      - 0
-     - extracted core, ``wakeup``
+     - extracted leaves, ``wakeup``
    * - Second-stage comparator offset sigma at 1.08 V, 30 samples (mV)
      - <= 4
-     - 2.56
+     - 3.58
      -
      -
      -
-     - schematic, ``offset2``
+     - extracted comparator, ``offset2``
    * - Comparator noise, estimate from .noise (uV rms)
      - <= 500
-     - 210
-     - 213
-     - 298
-     - 241
-     - schematic, ``comparator_noise``
+     - 223
+     - 237
+     - 321
+     - 245
+     - extracted comparator, ``comparator_noise``
    * - Stage-2 common-mode range margin (mV)
      - >= 0
-     - 328
-     - 215
-     - 327
-     - 349
-     - schematic, ``range2``
+     - 214
+     - 129
+     - 131
+     - 344
+     - extracted comparator, ``range2``
    * - Wrong stage-2 decisions at the range edges (count)
      - 0
      - 0
      - 0
      - 0
      - 0
-     - schematic, ``range2``
+     - extracted comparator, ``range2``
    * - Bootstrap terminal voltage margin to VDDA (mV)
      - >= 0
-     - -2.22
+     - -2.21
      - -2.38
      - -2.09
-     - -2.01
+     - -1.80
      - schematic, ``stress``, out of reach
 
 The bootstrap stress row is unmet. Plain gates inside the bootstrap are
 kicked past their own rails by up to 2.4 mV at their edges, and VG goes up to
 2.0 mV below VSS in the hold. The row holds every device to a margin of zero,
 which only a cell with no excursion at all can meet, and three recorded
-attempts left it about 2 mV short at every corner. It stands in the list of
+attempts left it 1.8 to 2.4 mV short at every corner. It stands in the list of
 open items, out of reach, with its figures.
 
 6 Curves
@@ -413,9 +417,11 @@ below.
    * - Parameter
      - Block run
    * - Unit capacitors and their groups
-     - Units counted by bottom-plate net in ``s1_dac`` and ``s2_dac`` and Cf
-       units in the extracted ``ra_core``, each unit's capacitance from an AC
-       run of one cap_cmim of the size read
+     - Units counted by bottom-plate net in the extracted ``s1_array`` and in
+       ``s2_dac``, and Cf units in the extracted ``ra_core``. The first-stage
+       unit is the mean of AC runs of each group of the array as listed, so
+       the drawn array brings its extracted coupling, and the second-stage
+       unit comes from an AC run of one cap_cmim of the size read
    * - Top-plate parasitics
      - AC run of each stage's top plate as it is released, with the
        comparator, the amplifier's isolation switches and the wire loads
@@ -476,50 +482,50 @@ sign-off run are listed below, with the figures that the model gave.
      - ss_hot
      - ff_hot
    * - First-stage unit (fF)
-     - 38.30
-     - 42.04
-     - 42.07
-     - 34.56
+     - 38.67
+     - 42.41
+     - 42.44
+     - 34.93
    * - First-stage top-plate parasitic (fF)
-     - 83.6
-     - 88.4
-     - 88.7
-     - 78.3
+     - 116.1
+     - 120.9
+     - 121.2
+     - 110.8
    * - Second-stage unit (fF)
      - 10.56
      - 11.57
      - 11.58
      - 9.55
    * - Second-stage top-plate parasitic (fF)
-     - 42.3
-     - 44.2
-     - 44.1
-     - 39.8
+     - 47.5
+     - 49.4
+     - 49.3
+     - 45.2
    * - Residue gain at the end of amplification
-     - 15.889
-     - 15.888
-     - 15.868
-     - 15.860
+     - 16.039
+     - 16.025
+     - 16.003
+     - 16.025
    * - Gain error against the capacitor ratio (%)
-     - 0.692
-     - 0.698
-     - 0.823
-     - 0.873
+     - -0.246
+     - -0.155
+     - -0.023
+     - -0.158
    * - Settling error (%)
-     - 0.000002
-     - 0.0004
-     - 0.0017
-     - 0
+     - 0.000007
+     - 0.0006
+     - 0.0024
+     - 0.000004
    * - Amplifier offset at the input (uV)
-     - 0.6
-     - 0.9
-     - 1.2
+     - 0.8
      - 1.0
+     - 1.3
+     - 1.8
    * - Amplifier noise in amplification at the input, estimate (uV rms)
-     - 65.5
-     - 72.8
-     - 78.2
-     - 76.7
+     - 65.7
+     - 67.6
+     - 78.4
+     - 76.9
    * - Nulling noise held on the nulling gates, estimate (mV rms)
      - 1.29
      - 2.26
@@ -527,62 +533,68 @@ sign-off run are listed below, with the figures that the model gave.
      - 1.30
    * - gm ratio k of the nulling and input pairs
      - 0.0699
-     - 0.0635
+     - 3e-8 (failed)
      - 0.0679
      - 0.0730
    * - Ctotal/(16 Cf)
-     - 1.286
-     - 1.271
-     - 1.274
+     - 1.322
+     - 1.305
      - 1.307
+     - 1.348
    * - Held nulling noise at the input, estimate (uV rms)
-     - 115.9
-     - 182.9
-     - 153.7
-     - 123.8
+     - 119.2
+     - 0 (failed)
+     - 157.8
+     - 127.7
    * - Amplifier noise in all at the input, estimate (uV rms)
-     - 133.1
-     - 196.9
-     - 172.5
-     - 145.6
+     - 136.1
+     - 67.6 (low)
+     - 176.2
+     - 149.0
    * - First-stage comparator noise, estimate (uV rms)
-     - 142
-     - 109
-     - 178
-     - 194
+     - 128
+     - 97
+     - 167
+     - 173
    * - Second-stage comparator noise, estimate (uV rms)
-     - 210
-     - 213
-     - 298
-     - 241
+     - 223
+     - 237
+     - 321
+     - 245
    * - SNDR at -1 dBFS, 0.45 MHz (dB)
-     - 59.19
-     - 58.60
-     - 58.65
-     - 58.85
+     - 59.37
+     - 60.06 (high)
+     - 58.78
+     - 59.02
    * - Largest DNL magnitude (LSB)
-     - 0.401
-     - 0.394
-     - 0.407
-     - 0.427
+     - 0.243
+     - 0.218
+     - 0.227
+     - 0.214
    * - Largest INL magnitude (LSB)
-     - 0.266
-     - 0.268
-     - 0.283
-     - 0.295
+     - 0.207
+     - 0.191
+     - 0.191
+     - 0.205
 
 The held nulling noise is larger than the amplifier's own noise in
-amplification at every corner, and largest at ss_cold, where the switches
-that hold the OTA inputs at VCM are at their highest resistance. The model's
-SNDR at tt is 59.19 dB with it, and was 59.79 dB without it in the sign-off
-run of the landing before.
+amplification at tt, ss_hot and ff_hot. At ss_cold this run's figures are
+wrong. The amplifier block's operating point failed there, and ngspice's
+transient fallback left the nulling gates at 0 V, so the block read a gm
+ratio of 3e-8 and no held noise. The SNDR of 60.06 dB at ss_cold therefore
+lacks the held noise and is too high. The run of the landing before, with
+the same amplifier, read 183 uV of held noise there, 197 uV in all and an
+SNDR of 58.60 dB. The figure stands open in ``signoff/pending`` until the
+block's operating point converges.
 
 The comparator offsets drawn at the specification's limit are 1.38 mV for the
 first stage and 3.29 mV for the second at every corner, since the seed is
-fixed. The gain error of about 0.7 to 0.9 % comes mostly from the coupling
-across Cf on the extracted core (0.52 % of Cf) and from the amplifier's
-finite gain. It leaves the codes of the eight DC inputs where the transistors
-put them, within 0 LSB at every corner.
+fixed. The residue gain now lies 0.02 to 0.25 % above the capacitor ratio.
+Each unit of the drawn array carries 0.37 fF to TOP outside its MIM (0.97 %
+of the unit), while each Cf unit carries 0.22 fF across it on the extracted
+core, and the amplifier's finite gain takes back most of the rest. The model
+puts the codes of the eight DC inputs where the transistors put them at tt,
+ss_cold and ss_hot, and 1 LSB away at ff_hot, within the row's 1 LSB.
 
 8 Stage-resolution study
 ========================
@@ -674,28 +686,164 @@ The figures of the same sign-off run are listed below.
    * - Logic power at 2 MS/s, typical corner (mW)
      - 0.239
 
-10 Drawn core
-=============
+10 Drawn leaves
+===============
 
-The residue amplifier's core ``ra_core`` is drawn by one Magic script: a
-common-centroid input pair with its cascodes, matched loads, the second
-stage, the Miller and nulling devices, the CMFB capacitors and Cf as
-cap_cmim units identical to the DAC's unit, in a ring of dummies. XP's and
-XN's summing-node lines each run half their length beside the VBN bus and
-cross in the middle, so both couple 1.56 fF to VBN. The core passes DRC with
-no error and LVS with 45 devices and 20 ports matched, in 9,586 um2 with
-398 fF of wiring. It is signed alone by its own configuration, whose residue
-bench takes the other leaves from their schematics, and every whole-converter
-bench simulates its extraction.
+Three leaves are drawn, each by one Magic script, and every whole-converter
+bench simulates their extractions. Each is also signed alone by a
+configuration of its own, whose bench takes the other leaves from their
+schematics. The figures below come from the clean-clone ``.ci/run`` of
+commit 35c3fd2, and each configuration ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Leaf
+     - Area (um2)
+     - Wiring (fF)
+     - LVS
+     - Signed alone by, row and figures
+   * - ``ra_core``
+     - 9,586
+     - 398
+     - 45 devices, 20 ports
+     - ``kudova_ra``, residue error 3.47, 3.51, 4.14, 4.38 mV
+   * - ``comparator``
+     - 1,936
+     - 204
+     - 52 devices, 8 ports
+     - ``kudova_cmp``, offset sigma 2.06 mV, mean +0.58 mV
+   * - ``s1_array``
+     - 4,331
+     - 179
+     - 32 devices, 8 ports
+     - ``kudova_s1``, residue error 3.89, 3.23, 2.59, 3.65 mV
+
+Residue figures are given at tt, ss_cold, ss_hot and ff_hot, and the
+comparator's over 30 fixed-seed mismatch samples at tt.
+
+10.1 Residue amplifier core
+---------------------------
+
+The residue amplifier's core ``ra_core`` contains a common-centroid input
+pair with its cascodes, matched loads, the second stage, the Miller and
+nulling devices, the CMFB capacitors and Cf as cap_cmim units identical to
+the DAC's unit, in a ring of dummies. XP's and XN's summing-node lines each
+run half their length beside the VBN bus and cross in the middle, so both
+couple 1.56 fF to VBN.
 
 .. image:: ra_core_layout.png
+
+10.2 Comparator
+---------------
+
+The comparator's input pair is a cross-quad of four 4 um units with a dummy
+at each end of both rows, and the latch, the split detection and the output
+latch are mirrored about the quad's axis. The clock lines stay above the
+latch, away from INP and INN. The preamplifier integrates on DP and DN, so a
+fraction of a femtofarad more on one side of any pair moves its decision by
+a millivolt. Every pair therefore sees the same neighbours net by net. Single
+nets run on the axis or have a mirrored dummy, the PD footer and head
+devices are drawn in two halves at both ends of their rows, and each pair's
+lines run between two lines of the same nets. Every pair's wiring matches to
+0.06 fF and every coupling to a clock line to 0.015 fF. A run without
+mismatch reads a systematic offset of +0.10 mV at 0.6 V and +0.35 mV at
+1.06 V (scratch runs of the ``offset`` deck). The 30-sample mean of +0.58 mV
+lies 1.3 standard errors from it.
+
+.. image:: comparator_layout.png
+
+10.3 First-stage capacitor array
+--------------------------------
+
+The array of one DAC half, ``s1_array``, uses Cf's unit cell (a 5 x 5 um MIM
+on a 6.2 um Metal5 plate with a TopMetal1 island) on a 7.84 um pitch. Its
+32 active units stand in a core of 8 columns by 4 rows, placed
+common-centroid as the map below gives (top row first, D for the dummy
+unit), inside a ring of 27 dummy units tied to VSS.
+
+::
+
+    16 16 16  8  8 16 16 16
+    16  8  4  2  D  4  8 16
+    16  8  4  1  2  4  8 16
+    16 16 16  8  8 16 16 16
+
+TOP runs on TopMetal1 strips up each column to a line above the ring, whose
+top row sits half a pitch across so that the strips leave between its units.
+Every active unit has its own Metal4 line down to its group's Metal3 line
+below the ring, under the plates and clear of the strips, so no bottom-plate
+line crosses TOP. Mirror-image units have lines of one combined length.
+The extraction gives each unit 0.37 fF to TOP outside its MIM and TOP 27.3 fF
+to VSS and the substrate. The group ratios that the model reads from the
+extracted array are given below.
+
+The table gives each group's capacitance in units, as the ``model`` bench
+read it from AC runs of the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Ideal
+   * - BOT4
+     - 16.0002
+     - 16.0002
+     - 16.0002
+     - 16.0002
+     - 16
+   * - BOT3
+     - 8.0008
+     - 8.0007
+     - 8.0007
+     - 8.0009
+     - 8
+   * - BOT2
+     - 3.9995
+     - 3.9995
+     - 3.9995
+     - 3.9994
+     - 4
+   * - BOT1
+     - 1.9997
+     - 1.9998
+     - 1.9998
+     - 1.9997
+     - 2
+   * - BOT0
+     - 0.9999
+     - 0.9999
+     - 0.9999
+     - 0.9998
+     - 1
+   * - BOTD (dummy)
+     - 0.9999
+     - 0.9999
+     - 0.9999
+     - 0.9999
+     - 1
+
+The unit is 38.67 fF at tt, against 38.30 fF for the kit's cap_cmim alone.
+The largest departure from the binary weights is 2 parts in 10,000, far below
+the units' own mismatch of 0.20 %. The residue error of the array signed
+alone is higher than in the whole converter (section 5), because there the
+drawn Cf carries its own coupling and the gain ratio lies nearer 16.
+
+.. image:: s1_array_layout.png
 
 11 Open items
 =============
 
 The bootstrap stress row of section 5 is unmet and out of reach, with its
 figures and the records of three attempts in the list of open items,
-``signoff/pending``. The comparator and the first-stage capacitor array are
-not drawn yet. The CI run takes longer than its aim of about 30 minutes on
-the machine that made these figures. Runs too long for CI are make targets
-recorded in the design notes.
+``signoff/pending``. The model's figures at ss_cold lack the held nulling
+noise in the run that made these figures (section 7) and stand open there
+too. The CI run takes about twice its aim of 30 minutes on the machine that
+made these figures. Runs too long for CI are make targets recorded in the
+design notes. They were not run again on the drawn comparator and array.

@@ -453,6 +453,13 @@ the sigma of 30 samples fell from 0.19 to 0.11 mV at tt, because the top
 plates no longer carry the charge that sampling leaves on them. The deck
 samples and converts as before and stops at the end of amplification.
 
+**KLU was tried on a converter segment** at ss_cold, 1.2 us long and run side
+by side with the default solver: 334 against 348 CPU seconds, with the same
+6,166 time points and the same codes. The whole-converter decks take it.
+With the drawn comparator and array added, ``.ci/run`` took 63 min 29 s and
+485 CPU minutes from a clean clone of 35c3fd2, the second recorded attempt
+at the CI time after 61 min 33 s and 469 CPU minutes from 443bd8a.
+
 The runs that stayed shorter are the ``converter`` bench in one segment of
 eight inputs and the ``sine`` bench in four segments of eight codes, which pay
 fewer wake-up frames and latency tails, and the residue decks at a 1 ns
@@ -545,6 +552,51 @@ only the Metal5 tab crosses it.
 **Via pads of 0.44 um on neighbouring bottom-plate lines left 0.16 um notches**
 on Metal3 and Metal4. The lines use plain 0.3 um vias, which keep 0.055 um of
 enclosure.
+
+**Figures that moved once the comparator and array were drawn**, between the
+clean-clone CI runs of 443bd8a and 35c3fd2, are listed below with their
+causes.
+
+- The residue error fell from 3.47, 3.51, 4.14 and 4.38 mV to 1.24, 0.79,
+  0.12 and 0.82 mV at tt, ss_cold, ss_hot and ff_hot. Each drawn array unit
+  carries 0.37 fF to TOP outside its MIM and each drawn Cf unit 0.22 fF, so
+  the residue gain rose from between 15.86 and 15.89 to between 16.00 and
+  16.04, nearer 16.
+  The array signed alone, with the schematic Cf, reads 2.6 to 3.9 mV for
+  the same reason with the other sign.
+- The model's DNL fell from 0.39 to 0.43 LSB to 0.21 to 0.24 LSB and its SNDR
+  rose by 0.1 to 0.2 dB at tt, ss_hot and ff_hot, for the same reason.
+- The code error and the model's gap at ff_hot went from 0 to 1 LSB, within
+  their rows of 3 and 1 LSB.
+- The first-stage comparator's offset sigma went from 1.54 to 2.06 mV and
+  the second stage's from 2.56 to 3.58 mV, for the reasons given above.
+- The comparator noise estimates rose from 210, 213, 298 and 241 uV to 223,
+  237, 321 and 245 uV, because the heavier pair nodes lengthen the
+  integration window (from 1.8 to 2.6 ns at tt).
+- The stage-2 range margins fell from 328, 215, 327 and 349 mV to 214, 129,
+  131 and 344 mV, with the comparator's working range ending at 1.20 V at
+  the ss corners.
+- The sine record's SNDR went from 61.6 to 60.1 dB and the power from 0.292
+  to 0.295 mW.
+- The residue amplifier's offset sigma went from 0.14 to 0.17 mV, over the
+  same 30 seeds with a different draw order.
+- The bootstrap stress margin at ff_hot went from -2.01 to -1.80 mV.
+- The model's figures at ss_cold are not comparable. The amplifier block's
+  operating point failed there and ngspice's transient fallback left the
+  nulling gates at 0 V, so the block read a gm ratio of 3e-8 and no held
+  nulling noise, and the SNDR of 60.06 dB lacks 183 uV of noise. The
+  ``loop`` bench took the same fallback at ss_cold, where its margins equal
+  the earlier run's but its A0 read 82.9 against 81.2 dB. Both stand open in
+  the list of open items.
+
+**The comparator noise deck named the input device**, ``@n.xn1.xm1...[gm]``,
+which an extracted comparator does not keep, since sign-off renumbers its
+devices and the layout draws each input device as two units. The deck now
+reads the pair's differential output current for 1 V on one input, by an AC
+run at 1 kHz with DP and DN held, in place of the device's gm. The estimate
+is a ratio of integrals of gm, so only the shape of gm along the path
+counts, and on the schematic the new deck gave the same figures as the old
+one (146.7 and 214.1 uV at tt).
 
 2 Departures from the plan
 ==========================

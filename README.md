@@ -31,65 +31,82 @@ The diagram below shows the two stages, the residue amplifier and the logic.
 
 ## 2 Results
 
-The table gives every locked row with its figure at each corner that the row names. The residue amplifier's core is
-drawn and every bench simulates its extraction. The other leaves are transistor-level schematics with estimated wire
-loads, and the logic is co-simulated as RTL through d_cosim. Model figures come from the behavioural model with the
-block figures of the same corner, and their noise terms are estimates from `.noise`.
+The table gives every locked row with its figure at each corner that the row names. Three leaves are drawn, the
+residue amplifier's core, the comparator and the first-stage capacitor array, and every bench simulates their
+extractions. The other leaves are transistor-level schematics with estimated wire loads, and the logic is co-simulated
+as RTL through d_cosim. Model figures come from the behavioural model with the block figures of the same corner, and
+their noise terms are estimates from `.noise`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Residue error, full-scale residue (mV) | ≤ 7 | 3.47 | 3.51 | 4.14 | 4.38 | extracted core, `residue` |
-| Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `converter` |
-| First-stage comparator offset sigma, 30 samples (mV) | ≤ 4 | 1.54 | | | | schematic, `offset` |
-| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | 59.2 | 58.6 | 58.7 | 58.9 | model, `model` |
-| Power at 2 MS/s (mW) | ≤ 1.5 | 0.292 | | | | extracted core, `sine` |
-| Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | extracted core, `wakeup` |
-| VDDA current in PD (µA) | ≤ 5 | | | | 0.72 | extracted core, `sleep` |
-| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 61.6 | | | | extracted core, `sine` |
-| Model against transistors, eight DC codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | model and extracted core, `converter` |
-| Residue loop phase margin (deg) | ≥ 60 | 87.4 | 108.0 | 90.5 | 81.2 | extracted core, `loop` |
-| CMFB loop phase margin (deg) | ≥ 45 | 56.4 | 56.9 | 58.8 | 51.7 | extracted core, `loop` |
+| Residue error, full-scale residue (mV) | ≤ 7 | 1.24 | 0.79 | 0.12 | 0.82 | extracted leaves, `residue` |
+| Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 1 | extracted leaves, `converter` |
+| First-stage comparator offset sigma, 30 samples (mV) | ≤ 4 | 2.06 | | | | extracted comparator, `offset` |
+| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | 59.4 | 60.1 (high) | 58.8 | 59.0 | model, `model` |
+| Power at 2 MS/s (mW) | ≤ 1.5 | 0.295 | | | | extracted leaves, `sine` |
+| Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | extracted leaves, `wakeup` |
+| VDDA current in PD (µA) | ≤ 5 | | | | 0.72 | extracted leaves, `sleep` |
+| SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 60.1 | | | | extracted leaves, `sine` |
+| Model against transistors, eight DC codes (LSB) | ≤ 1 | 0 | 0 | 0 | 1 | model and extracted leaves, `converter` |
+| Residue loop phase margin (deg) | ≥ 60 | 87.6 | 108.1 | 90.8 | 81.5 | extracted leaves, `loop` |
+| CMFB loop phase margin (deg) | ≥ 45 | 56.5 | 58.1 | 58.8 | 51.7 | extracted leaves, `loop` |
 | Logic bench failures (count) | 0 | 0 | | | | RTL in Verilator, `logic` |
 | Unknown output bits after reset (count) | 0 | 0 | | | | RTL in Icarus, `logic` |
 | Worst setup slack, slow and fast with 5 % derate (ns) | ≥ 0 | 1.91 | | | | routed logic, `flow` |
 | Worst hold slack, slow and fast with 5 % derate (ns) | ≥ 0 | 0.207 | | | | routed logic, `flow` |
 | Detailed-route violations (count) | 0 | 0 | | | | routed logic, `flow` |
-| Stretch: SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 58 | 59.2 | | | | model, `model` |
-| Stretch: largest DNL magnitude (LSB) | ≤ 0.5 | 0.40 | 0.39 | 0.41 | 0.43 | model, `model` |
+| Stretch: SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 58 | 59.4 | | | | model, `model` |
+| Stretch: largest DNL magnitude (LSB) | ≤ 0.5 | 0.24 | 0.22 | 0.23 | 0.21 | model, `model` |
 
 The project's own rows are listed below with their figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Residue error, drawn core alone (`kudova_ra`) (mV) | ≤ 7 | 3.47 | 3.51 | 4.14 | 4.38 | extracted core, `residue` |
-| Residue amplifier offset sigma at the input, 30 samples (mV) | ≤ 0.5 | 0.14 | | | | extracted core, `amp_offset` |
-| Offset nulling loop phase margin (deg) | ≥ 45 | 70.0 | 56.5 | 66.6 | 68.7 | extracted core, `loop` |
-| Settled wake-up code against ideal (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted core, `wakeup` |
-| Second-stage comparator offset sigma at 1.08 V, 30 samples (mV) | ≤ 4 | 2.56 | | | | schematic, `offset2` |
-| Comparator noise, estimate from .noise (µV rms) | ≤ 500 | 210 | 213 | 298 | 241 | schematic, `comparator_noise` |
-| Stage-2 common-mode range margin (mV) | ≥ 0 | 328 | 215 | 327 | 349 | schematic, `range2` |
-| Wrong stage-2 decisions at the range edges | 0 | 0 | 0 | 0 | 0 | schematic, `range2` |
-| Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.22 | −2.38 | −2.09 | −2.01 | schematic, `stress`, out of reach |
+| Residue error, drawn array alone (`kudova_s1`) (mV) | ≤ 7 | 3.89 | 3.23 | 2.59 | 3.65 | extracted array, `residue` |
+| Comparator offset mean, 30 samples (`kudova_cmp`) (mV) | ±1 | +0.58 | | | | extracted comparator, `offset` |
+| Residue amplifier offset sigma at the input, 30 samples (mV) | ≤ 0.5 | 0.17 | | | | extracted leaves, `amp_offset` |
+| Offset nulling loop phase margin (deg) | ≥ 45 | 70.0 | 56.5 | 66.6 | 68.7 | extracted leaves, `loop` |
+| Settled wake-up code against ideal (LSB) | ≤ 3 | 0 | 0 | 0 | 0 | extracted leaves, `wakeup` |
+| Second-stage comparator offset sigma at 1.08 V, 30 samples (mV) | ≤ 4 | 3.58 | | | | extracted comparator, `offset2` |
+| Comparator noise, estimate from .noise (µV rms) | ≤ 500 | 223 | 237 | 321 | 245 | extracted comparator, `comparator_noise` |
+| Stage-2 common-mode range margin (mV) | ≥ 0 | 214 | 129 | 131 | 344 | extracted comparator, `range2` |
+| Wrong stage-2 decisions at the range edges | 0 | 0 | 0 | 0 | 0 | extracted comparator, `range2` |
+| Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.21 | −2.38 | −2.09 | −1.80 | schematic, `stress`, out of reach |
 
-Every figure comes from `signoff run` of `signoff/kudova.toml` and `signoff/kudova_ra.toml` in the clean-clone
-`.ci/run` of commit 443bd8a that section 5 gives. `signoff/kudova_ra.toml` lists the drawn core alone, takes the other
-leaves of its bench from `build/leaves.spice`, and ends SIGNOFF PASS. `signoff/kudova.toml` ends SIGNOFF OPEN, with
-the bootstrap stress row as its only open row. That row is out of reach after three recorded attempts and carries their
-records (`signoff/recorded/bootstrap_stress_*.txt`), and it stands in `signoff/pending` with its best figures. The same
-runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and 76.1 dB at tt, ss_cold, ss_hot and ff_hot from the `loop`
-bench. The model's SNDR carries the noise that the offset nulling holds at the end of each reset, an estimate from
-`.noise` of 116, 183, 154 and 124 µV at the converter input at tt, ss_cold, ss_hot and ff_hot, beside 66 to 78 µV of
-amplifier noise in amplification. The power figure is the mean over the sine record of every supply, reference,
-common-mode and bias source. It leaves out the logic, which runs as RTL and draws no current in the simulation. The
-`flow` bench reads 0.239 mW for the routed logic at the typical Liberty corner, from a gate-level simulation of ten
-frames, so the macro draws about 0.53 mW in all, the logic's part coming from the flow. The model's INL reads 0.27,
-0.27, 0.28 and 0.29 LSB at tt, ss_cold, ss_hot and ff_hot. In PD at ff_hot the `sleep` bench read 1.37 µA from VDDD,
-the switch drivers' leakage, beside the 0.73 µA from VDDA. The devices are silent in a transient, so the sine record's
-SNDR holds quantization, settling and distortion but no device noise. The drawn core passes DRC with no error and LVS
-with 45 devices and 20 ports matched, in 9,586 µm² with 398 fF of wiring. The datasheet, `doc/datasheet.rst`, gives
-these figures with the model's parameters and curves. Runs too long for CI (mismatch of the whole converter, crossings
-of the corners, PD at four clock phases, switch resistance, switch overlap) are make targets, recorded in
-`doc/design_notes.rst`.
+Every figure comes from `signoff run` of the four configurations in `signoff/` in the clean-clone `.ci/run` of commit
+35c3fd2 that section 5 gives. `signoff/kudova_ra.toml`, `signoff/kudova_cmp.toml` and `signoff/kudova_s1.toml` each
+list one drawn leaf alone, take the other leaves of their benches from `build/leaves.spice`, and end SIGNOFF PASS.
+`signoff/kudova.toml` ends SIGNOFF OPEN, with the bootstrap stress row as its only open row. That row is out of reach
+after three recorded attempts and carries their records (`signoff/recorded/bootstrap_stress_*.txt`), and it stands in
+`signoff/pending` with its best figures. The model's SNDR at ss_cold is marked high because its amplifier block's
+operating point failed in that run and its held nulling noise was lost (datasheet, section 7). It stands in
+`signoff/pending` as well. The same runs read a residue amplifier A0 of 82.0, 82.9, 75.7 and 76.1 dB at tt, ss_cold,
+ss_hot and ff_hot from the `loop` bench. The model's SNDR carries the noise that the offset nulling holds at the end of
+each reset, an estimate from `.noise` of 119, 158 and 128 µV at the converter input at tt, ss_hot and ff_hot, beside
+66 to 78 µV of amplifier noise in amplification. The power figure is the mean over the sine record of every supply,
+reference, common-mode and bias source. It leaves out the logic, which runs as RTL and draws no current in the
+simulation. The `flow` bench reads 0.239 mW for the routed logic at the typical Liberty corner, from a gate-level
+simulation of ten frames, so the macro draws about 0.53 mW in all, the logic's part coming from the flow. The model's
+INL reads 0.21, 0.19, 0.19 and 0.20 LSB at tt, ss_cold, ss_hot and ff_hot. In PD at ff_hot the `sleep` bench read
+1.37 µA from VDDD, the switch drivers' leakage, beside the 0.72 µA from VDDA. The devices are silent in a transient,
+so the sine record's SNDR holds quantization, settling and distortion but no device noise.
+
+The drawn leaves are listed below with the figures of the same run.
+
+| Leaf | Area (µm²) | Wiring (fF) | LVS | Planted fault, caught by |
+|---|---|---|---|---|
+| `ra_core` | 9,586 | 398 | 45 devices, 20 ports | one Cf unit left open, LVS |
+| `comparator` | 1,936 | 204 | 52 devices, 8 ports | a quad drain on the wrong line, LVS |
+| `s1_array` | 4,331 | 179 | 32 devices, 8 ports | a unit's line left off, LVS; a unit moved to another group, the model's SNDR |
+
+Every drawn leaf passes DRC with no error. The array's groups read 16.0002, 8.0008, 3.9995, 1.9997 and 0.9999 units
+at tt from AC runs of the extracted array, and its unit 38.67 fF. The residue error fell from 3.5–4.4 mV to 0.1–1.2 mV
+once the array was drawn, because each drawn unit carries 0.37 fF to TOP outside its MIM and each Cf unit 0.22 fF, so
+the residue gain of 16.00 to 16.04 lies nearer 16. The datasheet, `doc/datasheet.rst`, gives these figures with the
+model's parameters, the layouts and curves. Runs too long for CI (mismatch of the whole converter, crossings of the
+corners, PD at four clock phases, switch resistance, switch overlap) are make targets, recorded in
+`doc/design_notes.rst`. They were not run again on the drawn comparator and array.
 
 ## 3 Getting started
 
@@ -138,48 +155,50 @@ common-mode feedback has had 16 refreshes before the first valid code.
 
 ## 5 Simulation speed
 
-A whole-converter transient steps at 0.5 ns at most. Each whole-converter segment starts from PD and pays a wake-up
-frame, whose codes the logic drops, and the pipeline latency of 1.5 frames after its last sampled frame. The
-`converter` bench therefore runs its eight inputs in one segment of 4.9 µs, and the `sine` bench its 32 codes in four
-segments of eight codes, side by side. The `model` and `converter` benches run the residue transient of 1.5 µs among
-their block simulations. `.ci/run` runs the two configurations side by side, the whole converter's with 12 cores' worth
-of runs (`signoff run -j 12`), so that the three planted faults rerun their four corners at once.
+A whole-converter transient steps at 0.5 ns at most and solves its matrix with KLU, which took 4 % less CPU time than
+ngspice's default solver on a converter segment with the same steps and codes. Each whole-converter segment starts
+from PD and pays a wake-up frame, whose codes the logic drops, and the pipeline latency of 1.5 frames after its last
+sampled frame. The `converter` bench therefore runs its eight inputs in one segment of 4.9 µs, and the `sine` bench its
+32 codes in four segments of eight codes, side by side. The `model` and `converter` benches run the residue transient
+of 1.5 µs among their block simulations. `.ci/run` runs the four configurations side by side, the whole converter's
+with 12 cores' worth of runs (`signoff run -j 12`), so that its three planted faults rerun their four corners at once.
 
-`.ci/run` from a clean clone of commit 443bd8a, with an empty HOME, took 61 min 33 s on 8 cores and passed, against the
-aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 54 minutes and its planted faults 6 minutes, and
-`signoff/kudova_ra.toml` ended after 13 minutes. Load averages of 14 to 26 were read through the spec check, so the
-run is bound by CPU time throughout. The table gives the CPU minutes of each bench at each corner in that run, read
-from /proc once a second by `.ci/cpu_times.py`, which `.ci/run` starts beside the sign-off and which misses processes
-shorter than a second.
+`.ci/run` from a clean clone of commit 35c3fd2, with an empty HOME, took 63 min 29 s on 8 cores and passed, against the
+aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 55 minutes and its planted faults 7 minutes, and
+the three drawn-leaf configurations ended within the first 22 minutes. The table gives the CPU minutes of each bench
+at each corner in that run, read from /proc once a second by `.ci/cpu_times.py`, which `.ci/run` starts beside the
+sign-off and which misses processes shorter than a second.
 
 | Configuration | Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
 |---|---|---|---|---|---|---|
-| kudova | converter | 26.1 | 26.1 | 24.3 | 24.9 | 101.4 |
-| kudova | sine | 86.6 | | | | 86.6 |
-| kudova | wakeup | 13.9 | 13.7 | 13.0 | 12.9 | 53.4 |
-| kudova | amp_offset | 46.3 (30 runs) | | | | 46.3 |
-| kudova | model | 7.8 | 7.7 | 7.0 | 7.0 | 29.5 |
-| fault s1_unit_missing | model | 7.5 | 7.6 | 6.7 | 6.7 | 28.4 |
-| fault nulling_crossed | residue | 4.5 | 4.4 | 4.1 | 4.3 | 17.4 |
-| kudova | residue | 4.3 | 4.1 | 3.8 | 4.0 | 16.1 |
-| kudova_ra | residue | 4.2 | 4.1 | 3.8 | 3.9 | 16.0 |
+| kudova | converter | 23.7 | 23.7 | 22.2 | 25.2 | 94.9 |
+| kudova | sine | 72.8 | | | | 72.8 |
+| kudova | wakeup | 12.3 | 12.3 | 11.3 | 11.7 | 47.6 |
+| kudova | amp_offset | 43.4 (30 runs) | | | | 43.4 |
+| fault s1_unit_on_bot2 | model | 8.2 | 10.0 | 7.6 | 10.5 | 36.3 |
+| kudova | model | 8.2 | 10.2 | 7.5 | 10.3 | 36.1 |
+| fault nulling_crossed | residue | 4.4 | 4.0 | 3.8 | 4.1 | 16.4 |
+| kudova | residue | 4.1 | 4.1 | 3.9 | 4.0 | 16.1 |
+| kudova_ra | residue | 4.4 | 3.9 | 3.8 | 3.9 | 15.9 |
+| kudova_cmp | offset | 15.4 (30 runs) | | | | 15.4 |
+| kudova | offset | 15.3 (30 runs) | | | | 15.3 |
+| kudova_s1 | residue | 3.7 | 3.6 | 3.5 | 3.5 | 14.2 |
 | kudova | offset2 | 13.8 (30 runs) | | | | 13.8 |
-| kudova | offset | 13.0 (30 runs) | | | | 13.0 |
-| kudova | range2 | 3.1 | 3.1 | 2.8 | 3.0 | 11.9 |
-| kudova | flow | 10.7 | | | | 10.7 |
-| kudova | stress | 2.6 | 2.7 | 2.6 | 2.6 | 10.5 |
-| kudova | comparator_noise | 1.8 | 1.8 | 1.7 | 1.3 | 6.6 |
-| kudova | loop | 1.3 | 1.5 | 1.0 | 1.0 | 4.8 |
-| kudova, kudova_ra, fault code_clip_1024 | logic, sleep, extraction and layout checks | | | | | 2.8 |
-| all | | | | | | 469.3 |
+| kudova | range2 | 2.8 | 2.7 | 2.4 | 2.6 | 10.5 |
+| kudova | stress | 2.3 | 2.5 | 2.3 | 2.1 | 9.3 |
+| kudova | flow | 9.0 | | | | 9.0 |
+| kudova | comparator_noise | 2.1 | 2.1 | 1.8 | 2.0 | 8.0 |
+| kudova | loop | 1.1 | 3.1 | 0.9 | 0.9 | 6.1 |
+| all four, fault code_clip_1024 | logic, sleep, extraction and layout checks | | | | | 3.9 |
+| all | | | | | | 485.2 |
 
 The whole converter costs about 4.4 CPU minutes per simulated microsecond on this machine with every core busy, and the
-`converter`, `sine` and `wakeup` benches take half of the run. 469 CPU minutes on 8 cores are 59 minutes at best, so the
-aim of about 30 minutes is not met by the present benches on this machine, and `ci_wall_time` stays in
-`signoff/pending`. This landing cut the `converter` bench from two segments to one and the `sine` bench from eight to
-four, and stepped the residue decks at 1 ns. A converter run at tt read 29.9 CPU minutes on the cells and benches of the
-landing before and 20.8 on the new ones, each beside other runs at load averages of 3 to 5. Two cuts that changed what a
-bench measures were tried and not taken (design notes, section 1.15).
+`converter`, `sine` and `wakeup` benches take 44 % of the run. 485 CPU minutes on 8 cores are 61 minutes at best, so
+the aim of about 30 minutes is not met by the present benches on this machine, and `ci_wall_time` stays in
+`signoff/pending` after its second recorded attempt (61 min 33 s from commit 443bd8a, 63 min 29 s from 35c3fd2). The
+drawn comparator and array added 31 CPU minutes in their own configurations, and the model's block runs grew by a
+fifth with the group runs of the array and the extracted leaves. No row, corner, sample or fault was dropped to
+save time. Two cuts that changed what a bench measures were tried earlier and not taken (design notes, section 1.15).
 
 ## 6 Files
 
