@@ -587,7 +587,11 @@ causes.
   nulling noise, and the SNDR of 60.06 dB lacks 183 uV of noise. The
   ``loop`` bench took the same fallback at ss_cold, where its margins equal
   the earlier run's but its A0 read 82.9 against 81.2 dB. Both stand open in
-  the list of open items.
+  the list of open items. A scratch copy of the amplifier block's deck at
+  ss_cold converged, with the nulling gates at 0.6 V, once the parked
+  comparators' outputs had nodesets, and also with the comparators removed,
+  so the extracted comparators' output latches stall the operating point.
+  The benches were not changed after the CI run.
 
 **The comparator noise deck named the input device**, ``@n.xn1.xm1...[gm]``,
 which an extracted comparator does not keep, since sign-off renumbers its
