@@ -33,8 +33,8 @@ plain = sed -n '/^\*\*\.subckt $(1) /,/^\*\*\.ends/p' $(2) \
 
 # A level above the leaves keeps only its own subcircuit, since every bench
 # takes the leaves from the sign-off netlist. The top level carries the
-# levels of the first-stage DAC and the residue amplifier too. $(1) is the cell, and $(2) lets an exit
-# code of xschem through.
+# levels of the first-stage DAC and the residue amplifier too. $(1) is the
+# cell, and $(2) lets an exit code of xschem through.
 define upper_level
 	rm -f build/top/$(1).spice
 	HOME=$(CURDIR)/build/.home $(XSCHEM) -o $(CURDIR)/build/top $< $(2)
