@@ -369,10 +369,7 @@ stub MS1 0 $line(under_r2)
 stub MS2 1 $line(under_r2)
 stub M4 1 $line(under_r2)
 stub MS4 1 $line(under_r2)
-track $line(under_r2) -7.29 -4.35
-track $line(under_r2) -2.86 -1.2
-track $line(under_r2) 1.2 2.86
-track $line(under_r2) 4.35 7.29
+foreach {x1 x2} {-7.29 -4.35 -2.86 -1.2 1.2 2.86 4.35 7.29} { track $line(under_r2) $x1 $x2 }
 
 # tail strip on the quad's tail line, foot to MF and MFL. The foot strip
 # climbs on Metal3, with a dummy over the tail strip.
