@@ -98,3 +98,6 @@ RDCC   ctldc    ctrl   10meg noisy=0
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.6 v(inn)=0.6 v(xcore.o1p)=0.75 v(xcore.o1n)=0.75
 + v(ctrl)=0.45 v(xcore.vbpl)=0.55 v(xcore.tail)=0.25 v(azp)=0.6 v(azn)=0.6 v(azsp)=0.6 v(azsn)=0.6
 + v(xs1p.xswitch.wi)=0.6 v(xs1n.xswitch.wi)=0.6
+* The parked comparators' output latches are bistable, and at ss_cold the
+* operating point stalls between their two states unless each is given one.
+.nodeset v(cmp1p)=0 v(cmp1n)={vdd} v(cmp2p)=0 v(cmp2n)={vdd}

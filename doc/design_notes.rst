@@ -581,17 +581,27 @@ causes.
 - The residue amplifier's offset sigma went from 0.14 to 0.17 mV, over the
   same 30 seeds with a different draw order.
 - The bootstrap stress margin at ff_hot went from -2.01 to -1.80 mV.
-- The model's figures at ss_cold are not comparable. The amplifier block's
-  operating point failed there and ngspice's transient fallback left the
-  nulling gates at 0 V, so the block read a gm ratio of 3e-8 and no held
-  nulling noise, and the SNDR of 60.06 dB lacks 183 uV of noise. The
-  ``loop`` bench took the same fallback at ss_cold, where its margins equal
-  the earlier run's but its A0 read 82.9 against 81.2 dB. Both stand open in
-  the list of open items. A scratch copy of the amplifier block's deck at
-  ss_cold converged, with the nulling gates at 0.6 V, once the parked
-  comparators' outputs had nodesets, and also with the comparators removed,
-  so the extracted comparators' output latches stall the operating point.
-  The benches were not changed after the CI run.
+- The model's figures at ss_cold were not comparable in that run. The
+  amplifier block's operating point failed there and ngspice's transient
+  fallback left the nulling gates at 0 V, so the block read a gm ratio of
+  3e-8 and no held nulling noise, and the SNDR of 60.06 dB lacked 183 uV of
+  noise. The ``loop`` bench took the same fallback at ss_cold, where its
+  margins equalled the earlier run's but its A0 read 82.9 against 81.2 dB.
+  A scratch copy of the amplifier block's deck at ss_cold converged, with
+  the nulling gates at 0.6 V, once the parked comparators' outputs had
+  nodesets, and also with the comparators removed, so the extracted
+  comparators' output latches stall the operating point. The amplifier
+  circuit that both benches include now gives each parked latch one of its
+  two states, and the model refuses an amplifier or nulling block run whose
+  operating point came from the transient fallback, since its 1 uF and
+  1 Mohm couplings cannot settle in it. ``signoff sim signoff/kudova.toml
+  model --corner ss_cold`` then read a gm ratio of 0.0635, an amplifier
+  noise of 201 uV and an SNDR of 58.60 dB, and ``loop`` at ss_cold an A0 of
+  81.2 dB with margins of 108.4, 57.0 and 56.5 degrees, with no fallback in
+  any log. The ``plates`` block at ff_hot also takes the fallback, in four
+  of its AC runs; the same nodesets did not help there, and a scratch run
+  from them read the first-stage plate 0.01 % apart, so that block is left
+  as it is.
 
 **The comparator noise deck named the input device**, ``@n.xn1.xm1...[gm]``,
 which an extracted comparator does not keep, since sign-off renumbers its

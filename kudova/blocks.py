@@ -23,6 +23,8 @@ INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
 SUPPLIES = re.compile(r"\s+(vdd|vddd)\s*=\s*\S+", re.I)
 # The two residues of the gain run lie 62.5 mV apart, full scale of both signs.
 RESIDUE = 50e-3
+# ngspice's last resort for an operating point, a transient from the rails
+FALLBACK = "Transient op started"
 
 
 # -----------------------------------------------------------------------------
@@ -282,6 +284,7 @@ def measure(header, netlist, folder, temperature, noise=True):
 
     # Noise, each an estimate from .noise
     if noise:
+        converged(logs, ["amplifier", "nulling"])
         amplifier = figures(logs["amplifier"], ["output_noise", "gm_ratio", "feedback"])
         held = figures(logs["nulling"], ["hold_noise"])["hold_noise"]
         amplifying = amplifier["output_noise"] / gain
@@ -301,6 +304,15 @@ def measure(header, netlist, folder, temperature, noise=True):
             "comparator2_noise_estimate_uv": 1e6 * second,
         })
     return parameters, found
+
+
+def converged(logs, names):
+    """The runs whose nulling loop is broken through 1 uF and 1 Mohm need an
+    operating point of their own: a transient from the rails leaves those
+    couplings where they started, the nulling gates at 0 V."""
+    stalled = [name for name in names if FALLBACK in logs[name]]
+    if stalled:
+        raise MeasureError(f"the operating point of {', '.join(stalled)} did not converge")
 
 
 def held_noise(held, ratio, feedback, nominal):

@@ -169,3 +169,10 @@ def test_held_noise_reaches_the_input_through_ratio_and_feedback():
 def test_held_noise_refuses_figures_out_of_range(held, ratio, feedback):
     with pytest.raises(MeasureError):
         blocks.held_noise(held, ratio, feedback, 16)
+
+
+def test_a_transient_operating_point_is_refused():
+    logs = {"amplifier": "Note: Starting source stepping\nNote: Transient op started\n", "nulling": "Note: done\n"}
+    with pytest.raises(MeasureError, match="amplifier"):
+        blocks.converged(logs, ["amplifier", "nulling"])
+    blocks.converged(logs, ["nulling"])
