@@ -846,4 +846,6 @@ figures and the records of three attempts in the list of open items,
 noise in the run that made these figures (section 7) and stand open there
 too. The CI run takes about twice its aim of 30 minutes on the machine that
 made these figures. Runs too long for CI are make targets recorded in the
-design notes. They were not run again on the drawn comparator and array.
+design notes. The mismatch and overlap runs were run again on the drawn
+comparator and array; the crossings, PD phases and switch resistance were
+not.

@@ -724,10 +724,13 @@ with the command that made it, misses too.
 ----------------------------------
 
 ``make mismatch`` runs the eight DC inputs of ``converter`` on fixed-seed
-mismatch samples with the extracted core, four at tt and two at ss_cold, and
-the nominal corner beside them. Its two commands were run side by side on
-commit d195121. The table gives each code error in LSB, from -0.45 V to
-+0.45 V.
+mismatch samples, four at tt and two at ss_cold, and the nominal corner beside
+them. Its two commands were run side by side on commit 4edd79b, with the
+drawn comparator, first-stage array and amplifier core extracted, so the
+comparators' and the array's mismatch is drawn on their extracted devices.
+The table gives each code error in LSB, from -0.45 V to +0.45 V, and the
+model's gap, the largest distance between the model's code and the
+transistors'.
 
 .. list-table::
    :header-rows: 1
@@ -735,41 +738,51 @@ commit d195121. The table gives each code error in LSB, from -0.45 V to
    * - Sample
      - Errors (LSB)
      - Largest
+     - Model gap (LSB)
    * - tt, no mismatch
      - 0 0 0 0 0 0 0 0
      - 0
+     - 0
    * - tt 1
-     - 0 0 0 0 +1 0 0 0
-     - 1
+     - 0 0 0 0 0 0 0 0
+     - 0
+     - 0
    * - tt 2
      - 0 0 0 0 0 0 0 0
      - 0
+     - 1
    * - tt 3
-     - 0 0 0 -1 0 0 -1 0
+     - -1 0 0 -1 0 0 -1 0
+     - 1
      - 1
    * - tt 4
-     - 0 +1 +1 0 +1 +1 0 +1
+     - -1 0 0 -1 0 -1 -1 0
+     - 1
      - 1
    * - ss_cold, no mismatch
      - 0 0 0 0 0 0 0 0
      - 0
+     - 0
    * - ss_cold 1
-     - 0 0 0 -1 +1 0 0 0
-     - 1
+     - 0 0 0 0 0 0 0 0
+     - 0
+     - 0
    * - ss_cold 2
-     - 0 0 0 -1 +1 0 0 0
+     - 0 0 0 0 0 0 0 0
+     - 0
      - 1
 
-Every sample is within 1 LSB, as in the run of the landing before. The cells
-have changed since, so a seed no longer gives the same sample, and the codes
-of a sample are not compared with the old table. Sample tt 4 reads one code
-high at five of the eight inputs, a shift common to the whole transfer, which
-is an offset after the redundancy.
-signoff declined the sigma of the two ss_cold samples, because both gave the
-same codes, and reports ``dc_codes_mismatch`` as not measured there. The
-model in this run still read its residue gain from two frames, which put the
-model's code of +0.0643 V at ss_cold 1 LSB high (section 1.15), so the run
-also printed a model gap of 1 LSB there.
+Every sample is within 1 LSB, as in the two runs before with the
+schematic comparator and array. A seed no longer gives the same sample as in
+those runs, because the extracted leaves list their devices in another order,
+so a sample's codes are not compared with the old tables. Samples tt 3 and
+tt 4 read one code low at three and four of the eight inputs, a shift common
+to the transfer. The model's gap of 1 LSB in three samples comes from the
+mismatch that the bench's model codes leave out, the comparators' offsets
+and the units' mismatch, which the transistors carry; it is within the
+``model_agreement`` row's 1 LSB. The run's ``dc_codes_mismatch`` row read
+1 LSB at tt and 0 LSB at ss_cold, against its 3 LSB. The run took 28 minutes
+of wall time and 220 CPU minutes.
 
 4.2 Crossings of the corners
 ----------------------------
@@ -934,3 +947,8 @@ after the drivers were given break-before-make gating.
 The "before" runs took the stage-2 DAC and the amplifier's switch leaf of the
 landing before this one, and the "after" runs are ``signoff sim
 signoff/kudova.toml overlap --corner ss_cold,ff_hot`` on the present cells.
+The same command on commit 4edd79b, with the drawn comparator, first-stage
+array and amplifier core extracted, read the same three gaps to 0.01 ps at
+both corners, since the drivers and switches of those pairs lie in
+schematic leaves outside the drawn cells, and a margin of 492.2 mV at
+ss_cold and 503.6 mV at ff_hot for VREFP and VREFN of one group.

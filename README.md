@@ -106,7 +106,8 @@ once the array was drawn, because each drawn unit carries 0.37 fF to TOP outside
 the residue gain of 16.00 to 16.04 lies nearer 16. The datasheet, `doc/datasheet.rst`, gives these figures with the
 model's parameters, the layouts and curves. Runs too long for CI (mismatch of the whole converter, crossings of the
 corners, PD at four clock phases, switch resistance, switch overlap) are make targets, recorded in
-`doc/design_notes.rst`. They were not run again on the drawn comparator and array.
+`doc/design_notes.rst`. The mismatch and overlap runs were run again on the drawn comparator and array; the
+crossings, PD phases and switch resistance were not.
 
 ## 3 Getting started
 
@@ -213,6 +214,6 @@ The repository is laid out as follows.
 | `flow/` | ORFS configuration, constraints and timing and power scripts of `kudova_ctrl` |
 | `kudova/` | Behavioural model, its block runs, measurement code and the segment runner of the whole-converter benches |
 | `tests/` | Tests of the model and the measurement code, their known-answer decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/recorded/` holds the configurations of the recorded runs and the records of the bootstrap stress attempts |
+| `signoff/` | Sign-off configurations, the locked limits and the list of open items; `signoff/recorded/` holds the configurations of the recorded runs and the records of the bootstrap stress and CI time attempts |
 | `.ci/` | The CI script and the sampler of its CPU time |
 | `doc/` | Datasheet with its curves and their script, design review table, design notes and the picture of the drawn core |
