@@ -138,7 +138,7 @@ transistor-level schematics, or the extracted layouts of the three drawn
 leaves (``ra_core``, ``comparator`` and ``s1_array``), which every bench of the
 whole converter simulates with the other leaves' schematics. Every figure
 comes from ``signoff run signoff/kudova.toml`` in the clean-clone ``.ci/run``
-of commit 35c3fd2. The corners are tt (1.20 V, 27 C), ss_cold
+of commit 79ad3dd. The corners are tt (1.20 V, 27 C), ss_cold
 (1.08 V, -40 C, worst-case passives), ss_hot (1.08 V, 125 C, worst-case
 passives) and ff_hot (1.32 V, 125 C, best-case passives).
 
@@ -177,7 +177,7 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
    * - SNDR at -1 dBFS, 0.45 MHz (dB)
      - >= 55
      - 59.4
-     - 60.1 (high)
+     - 58.6
      - 58.8
      - 59.0
      - model, ``model``
@@ -219,14 +219,14 @@ passives) and ff_hot (1.32 V, 125 C, best-case passives).
    * - Residue loop phase margin (deg)
      - >= 60
      - 87.6
-     - 108.1
+     - 108.4
      - 90.8
      - 81.5
      - extracted leaves, ``loop``
    * - CMFB loop phase margin (deg)
      - >= 45
      - 56.5
-     - 58.1
+     - 57.0
      - 58.8
      - 51.7
      - extracted leaves, ``loop``
@@ -456,9 +456,9 @@ transient, so every noise figure of the model is an estimate from ``.noise``.
 The nulling loop stays closed through reset, so at 8n its hold capacitors
 freeze the noise at the OTA inputs over the nulling loop's bandwidth, that of
 the input pair and of the switches that hold the inputs at VCM, and the
-amplifier carries that voltage through amplification. This held noise is larger than the amplifier's own noise in
-amplification at every corner. Noise below 1 MHz is left out of both, because
-the same slow noise is present in reset and in amplification and cancels in
+amplifier carries that voltage through amplification. This held noise is
+larger than the amplifier's own noise in amplification at every corner.
+Noise below 1 MHz is left out of both, because the same slow noise is present in reset and in amplification and cancels in
 each frame. SNDR comes from a coherent record of 4096 codes
 with 921 cycles at -1 dBFS (0.4497 MHz), and DNL and INL from a ramp of 1024
 hits a code on the same converter, with noise, and the INL against the best
@@ -523,7 +523,7 @@ sign-off run are listed below, with the figures that the model gave.
      - 1.8
    * - Amplifier noise in amplification at the input, estimate (uV rms)
      - 65.7
-     - 67.6
+     - 72.9
      - 78.4
      - 76.9
    * - Nulling noise held on the nulling gates, estimate (mV rms)
@@ -533,7 +533,7 @@ sign-off run are listed below, with the figures that the model gave.
      - 1.30
    * - gm ratio k of the nulling and input pairs
      - 0.0699
-     - 3e-8 (failed)
+     - 0.0635
      - 0.0679
      - 0.0730
    * - Ctotal/(16 Cf)
@@ -543,12 +543,12 @@ sign-off run are listed below, with the figures that the model gave.
      - 1.348
    * - Held nulling noise at the input, estimate (uV rms)
      - 119.2
-     - 0 (failed)
+     - 187.8
      - 157.8
      - 127.7
    * - Amplifier noise in all at the input, estimate (uV rms)
      - 136.1
-     - 67.6 (low)
+     - 201.4
      - 176.2
      - 149.0
    * - First-stage comparator noise, estimate (uV rms)
@@ -563,29 +563,26 @@ sign-off run are listed below, with the figures that the model gave.
      - 245
    * - SNDR at -1 dBFS, 0.45 MHz (dB)
      - 59.37
-     - 60.06 (high)
+     - 58.60
      - 58.78
      - 59.02
    * - Largest DNL magnitude (LSB)
      - 0.243
-     - 0.218
+     - 0.221
      - 0.227
      - 0.214
    * - Largest INL magnitude (LSB)
      - 0.207
-     - 0.191
+     - 0.197
      - 0.191
      - 0.205
 
 The held nulling noise is larger than the amplifier's own noise in
-amplification at tt, ss_hot and ff_hot. At ss_cold this run's figures are
-wrong. The amplifier block's operating point failed there, and ngspice's
-transient fallback left the nulling gates at 0 V, so the block read a gm
-ratio of 3e-8 and no held noise. The SNDR of 60.06 dB at ss_cold therefore
-lacks the held noise and is too high. The run of the landing before, with
-the same amplifier, read 183 uV of held noise there, 197 uV in all and an
-SNDR of 58.60 dB. The figure stands open in ``signoff/pending`` until the
-block's operating point converges.
+amplification at every corner, and largest at ss_cold, where the hold
+switches that tie the OTA inputs to VCM are weakest. The amplifier block's
+operating point converges at every corner, with each parked comparator's
+output latch given a state, and the model refuses a block run whose
+operating point came from ngspice's transient fallback.
 
 The comparator offsets drawn at the specification's limit are 1.38 mV for the
 first stage and 3.29 mV for the second at every corner, since the seed is
@@ -693,7 +690,7 @@ Three leaves are drawn, each by one Magic script, and every whole-converter
 bench simulates their extractions. Each is also signed alone by a
 configuration of its own, whose bench takes the other leaves from their
 schematics. The figures below come from the clean-clone ``.ci/run`` of
-commit 35c3fd2, and each configuration ended SIGNOFF PASS.
+commit 79ad3dd, and each configuration ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -842,10 +839,10 @@ drawn Cf carries its own coupling and the gain ratio lies nearer 16.
 
 The bootstrap stress row of section 5 is unmet and out of reach, with its
 figures and the records of three attempts in the list of open items,
-``signoff/pending``. The model's figures at ss_cold lack the held nulling
-noise in the run that made these figures (section 7) and stand open there
-too. The CI run takes about twice its aim of 30 minutes on the machine that
-made these figures. Runs too long for CI are make targets recorded in the
+``signoff/pending``. The CI run takes about twice its aim of 30 minutes on
+the machine that made these figures (62 min 15 s in the run of 79ad3dd), and
+that aim stands there as out of reach after three recorded attempts, since
+the rows of the locked limits alone take about 350 of its 473 CPU minutes. Runs too long for CI are make targets recorded in the
 design notes. The mismatch and overlap runs were run again on the drawn
 comparator and array; the crossings, PD phases and switch resistance were
 not.

@@ -460,6 +460,25 @@ With the drawn comparator and array added, ``.ci/run`` took 63 min 29 s and
 485 CPU minutes from a clean clone of 35c3fd2, the second recorded attempt
 at the CI time after 61 min 33 s and 469 CPU minutes from 443bd8a.
 
+**A 1 ns step saved 7 % of a converter run, and the solver can save no
+more than 5 %.** With ngspice's ``rusage all`` after a scratch converter
+segment at tt, 90 % of the transient's time was the evaluation of the
+devices, 873 PSP transistors once the leaves are extracted, at 3.4 Newton
+iterations a time point with 18 % of the points rejected, and the factor
+and solve of the matrix took 4.6 %. The time points gather at the clock's
+edges, about 5,000 of a converter run's 24,766 in the first thirty-second
+of the period after the rising edges and as many after the falling edges,
+and 30 % of the steps sit at the 0.5 ns maximum. A scratch clone that
+stepped the whole-converter decks at 1 ns at most ran the ``converter``
+bench at tt in 20.4 CPU minutes against 21.9, with the same codes, and it is
+not taken, since a longer step moved a sine code the last time (section
+1.6) and 7 % of the whole-converter benches is about 15 CPU minutes. The
+clean-clone ``.ci/run`` of 79ad3dd, the third attempt, took 62 min 15 s and
+473 CPU minutes, of which the rows of the locked limits alone took about 350,
+and 30 minutes on 8 cores are 240, so the aim is out of reach on this
+machine. The three attempts are records in ``signoff/recorded``, and
+``ci_wall_time`` stands in the list of open items as out of reach.
+
 The runs that stayed shorter are the ``converter`` bench in one segment of
 eight inputs and the ``sine`` bench in four segments of eight codes, which pay
 fewer wake-up frames and latency tails, and the residue decks at a 1 ns
@@ -601,7 +620,10 @@ causes.
   any log. The ``plates`` block at ff_hot also takes the fallback, in four
   of its AC runs; the same nodesets did not help there, and a scratch run
   from them read the first-stage plate 0.01 % apart, so that block is left
-  as it is.
+  as it is. The clean-clone ``.ci/run`` of 79ad3dd read the same figures at
+  ss_cold as these single runs, an SNDR of 58.596 dB and A0 of 81.23 dB,
+  and the ``plates`` block at ff_hot was the only run of the four
+  configurations whose operating point took the fallback.
 
 **The comparator noise deck named the input device**, ``@n.xn1.xm1...[gm]``,
 which an extracted comparator does not keep, since sign-off renumbers its
@@ -694,7 +716,8 @@ shows as a gain error: the residue error on the extracted core is 3.55, 3.49,
 
 **Held nulling noise at ss_cold.** The noise held on the nulling gates reads
 2.26 mV at ss_cold against 1.29 to 1.78 mV at the other corners (``model``
-bench in ``.ci/run``), 183 uV at the converter input. Per-device
+bench in the clean-clone ``.ci/run`` of 79ad3dd), 188 uV at the converter
+input. Per-device
 contributions of the same ``.noise`` deck at ss_cold (a scratch run with a
 summary of every device) put 95 % of it in the hold switches MSH1 and MSH2,
 which tie the OTA inputs to VCM through 17.8 kOhm at ss_cold, their PMOS

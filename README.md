@@ -42,14 +42,14 @@ their noise terms are estimates from `.noise`.
 | Residue error, full-scale residue (mV) | ≤ 7 | 1.24 | 0.79 | 0.12 | 0.82 | extracted leaves, `residue` |
 | Code error, eight DC inputs (LSB) | ≤ 3 | 0 | 0 | 0 | 1 | extracted leaves, `converter` |
 | First-stage comparator offset sigma, 30 samples (mV) | ≤ 4 | 2.06 | | | | extracted comparator, `offset` |
-| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | 59.4 | 60.1 (high) | 58.8 | 59.0 | model, `model` |
+| SNDR at −1 dBFS, 0.45 MHz (dB) | ≥ 55 | 59.4 | 58.6 | 58.8 | 59.0 | model, `model` |
 | Power at 2 MS/s (mW) | ≤ 1.5 | 0.295 | | | | extracted leaves, `sine` |
 | Wake-up from PD (µs) | ≤ 2 | 1.31 | 1.31 | 1.31 | 1.31 | extracted leaves, `wakeup` |
 | VDDA current in PD (µA) | ≤ 5 | | | | 0.72 | extracted leaves, `sleep` |
 | SNDR of a coherent −1 dBFS sine record (dB) | ≥ 55 | 60.1 | | | | extracted leaves, `sine` |
 | Model against transistors, eight DC codes (LSB) | ≤ 1 | 0 | 0 | 0 | 1 | model and extracted leaves, `converter` |
-| Residue loop phase margin (deg) | ≥ 60 | 87.6 | 108.1 | 90.8 | 81.5 | extracted leaves, `loop` |
-| CMFB loop phase margin (deg) | ≥ 45 | 56.5 | 58.1 | 58.8 | 51.7 | extracted leaves, `loop` |
+| Residue loop phase margin (deg) | ≥ 60 | 87.6 | 108.4 | 90.8 | 81.5 | extracted leaves, `loop` |
+| CMFB loop phase margin (deg) | ≥ 45 | 56.5 | 57.0 | 58.8 | 51.7 | extracted leaves, `loop` |
 | Logic bench failures (count) | 0 | 0 | | | | RTL in Verilator, `logic` |
 | Unknown output bits after reset (count) | 0 | 0 | | | | RTL in Icarus, `logic` |
 | Worst setup slack, slow and fast with 5 % derate (ns) | ≥ 0 | 1.91 | | | | routed logic, `flow` |
@@ -75,16 +75,14 @@ The project's own rows are listed below with their figures.
 | Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.21 | −2.38 | −2.09 | −1.80 | schematic, `stress`, out of reach |
 
 Every figure comes from `signoff run` of the four configurations in `signoff/` in the clean-clone `.ci/run` of commit
-35c3fd2 that section 5 gives. `signoff/kudova_ra.toml`, `signoff/kudova_cmp.toml` and `signoff/kudova_s1.toml` each
+79ad3dd that section 5 gives. `signoff/kudova_ra.toml`, `signoff/kudova_cmp.toml` and `signoff/kudova_s1.toml` each
 list one drawn leaf alone, take the other leaves of their benches from `build/leaves.spice`, and end SIGNOFF PASS.
 `signoff/kudova.toml` ends SIGNOFF OPEN, with the bootstrap stress row as its only open row. That row is out of reach
 after three recorded attempts and carries their records (`signoff/recorded/bootstrap_stress_*.txt`), and it stands in
-`signoff/pending` with its best figures. The model's SNDR at ss_cold is marked high because its amplifier block's
-operating point failed in that run and its held nulling noise was lost (datasheet, section 7). It stands in
-`signoff/pending` as well. The same runs read a residue amplifier A0 of 82.0, 82.9, 75.7 and 76.1 dB at tt, ss_cold,
-ss_hot and ff_hot from the `loop` bench. The model's SNDR carries the noise that the offset nulling holds at the end of
-each reset, an estimate from `.noise` of 119, 158 and 128 µV at the converter input at tt, ss_hot and ff_hot, beside
-66 to 78 µV of amplifier noise in amplification. The power figure is the mean over the sine record of every supply,
+`signoff/pending` with its best figures. The same runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and 76.1 dB at
+tt, ss_cold, ss_hot and ff_hot from the `loop` bench. The model's SNDR carries the noise that the offset nulling holds
+at the end of each reset, an estimate from `.noise` of 119, 188, 158 and 128 µV at the converter input at tt, ss_cold,
+ss_hot and ff_hot, beside 66 to 78 µV of amplifier noise in amplification. The power figure is the mean over the sine record of every supply,
 reference, common-mode and bias source. It leaves out the logic, which runs as RTL and draws no current in the
 simulation. The `flow` bench reads 0.239 mW for the routed logic at the typical Liberty corner, from a gate-level
 simulation of ten frames, so the macro draws about 0.53 mW in all, the logic's part coming from the flow. The model's
@@ -164,42 +162,50 @@ sampled frame. The `converter` bench therefore runs its eight inputs in one segm
 of 1.5 µs among their block simulations. `.ci/run` runs the four configurations side by side, the whole converter's
 with 12 cores' worth of runs (`signoff run -j 12`), so that its three planted faults rerun their four corners at once.
 
-`.ci/run` from a clean clone of commit 35c3fd2, with an empty HOME, took 63 min 29 s on 8 cores and passed, against the
-aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 55 minutes and its planted faults 7 minutes, and
-the three drawn-leaf configurations ended within the first 22 minutes. The table gives the CPU minutes of each bench
+`.ci/run` from a clean clone of commit 79ad3dd, with an empty HOME, took 62 min 15 s on 8 cores and passed, against the
+aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 55 minutes and its planted faults 6 minutes, and
+the three drawn-leaf configurations ended within the first 19 minutes. The table gives the CPU minutes of each bench
 at each corner in that run, read from /proc once a second by `.ci/cpu_times.py`, which `.ci/run` starts beside the
 sign-off and which misses processes shorter than a second.
 
-| Configuration | Bench | tt | ss_cold | ss_hot | ff_hot | Sum |
-|---|---|---|---|---|---|---|
-| kudova | converter | 23.7 | 23.7 | 22.2 | 25.2 | 94.9 |
-| kudova | sine | 72.8 | | | | 72.8 |
-| kudova | wakeup | 12.3 | 12.3 | 11.3 | 11.7 | 47.6 |
-| kudova | amp_offset | 43.4 (30 runs) | | | | 43.4 |
-| fault s1_unit_on_bot2 | model | 8.2 | 10.0 | 7.6 | 10.5 | 36.3 |
-| kudova | model | 8.2 | 10.2 | 7.5 | 10.3 | 36.1 |
-| fault nulling_crossed | residue | 4.4 | 4.0 | 3.8 | 4.1 | 16.4 |
-| kudova | residue | 4.1 | 4.1 | 3.9 | 4.0 | 16.1 |
-| kudova_ra | residue | 4.4 | 3.9 | 3.8 | 3.9 | 15.9 |
-| kudova_cmp | offset | 15.4 (30 runs) | | | | 15.4 |
-| kudova | offset | 15.3 (30 runs) | | | | 15.3 |
-| kudova_s1 | residue | 3.7 | 3.6 | 3.5 | 3.5 | 14.2 |
-| kudova | offset2 | 13.8 (30 runs) | | | | 13.8 |
-| kudova | range2 | 2.8 | 2.7 | 2.4 | 2.6 | 10.5 |
-| kudova | stress | 2.3 | 2.5 | 2.3 | 2.1 | 9.3 |
-| kudova | flow | 9.0 | | | | 9.0 |
-| kudova | comparator_noise | 2.1 | 2.1 | 1.8 | 2.0 | 8.0 |
-| kudova | loop | 1.1 | 3.1 | 0.9 | 0.9 | 6.1 |
-| all four, fault code_clip_1024 | logic, sleep, extraction and layout checks | | | | | 3.9 |
-| all | | | | | | 485.2 |
+| Configuration | Bench | tt | ss_cold | ss_hot | ff_hot | Other | Sum |
+|---|---|---|---|---|---|---|---|
+| kudova | converter | 24.1 | 24.3 | 22.8 | 25.3 |  | 96.4 |
+| kudova | sine | 73.8 |  |  |  |  | 73.8 |
+| kudova | wakeup | 13.1 | 13.2 | 12.4 | 12.2 |  | 51.0 |
+| kudova | amp_offset | 40.9 (30 runs) |  |  |  |  | 40.9 |
+| kudova | model | 8.9 | 9.0 | 8.2 | 11.4 |  | 37.5 |
+| fault s1_unit_on_bot2 | model | 7.3 | 7.5 | 6.5 | 9.3 |  | 30.5 |
+| kudova | residue | 4.1 | 4.0 | 3.7 | 3.9 |  | 15.8 |
+| kudova_ra | residue | 4.3 | 3.9 | 3.7 | 3.8 |  | 15.6 |
+| kudova_cmp | offset | 15.4 (30 runs) |  |  |  |  | 15.4 |
+| fault nulling_crossed | residue | 4.0 | 3.7 | 3.5 | 3.7 |  | 14.9 |
+| kudova | offset | 14.4 (30 runs) |  |  |  |  | 14.4 |
+| kudova_s1 | residue | 3.6 | 3.5 | 3.4 | 3.4 |  | 13.8 |
+| kudova | offset2 | 11.6 (30 runs) |  |  |  |  | 11.6 |
+| kudova | flow | 9.0 |  |  |  |  | 9.0 |
+| kudova | range2 | 2.3 | 2.3 | 2.0 | 2.2 |  | 8.8 |
+| kudova | stress | 2.0 | 2.1 | 1.9 | 1.8 |  | 7.7 |
+| kudova | comparator_noise | 1.7 | 1.7 | 1.6 | 1.7 |  | 6.6 |
+| kudova | loop | 1.3 | 1.6 | 1.2 | 1.0 |  | 5.1 |
+| kudova_ra | extraction and layout checks |  |  |  |  | 0.9 | 0.9 |
+| kudova_cmp | extraction and layout checks |  |  |  |  | 0.8 | 0.8 |
+| kudova | logic | 0.8 |  |  |  |  | 0.8 |
+| kudova_s1 | extraction and layout checks |  |  |  |  | 0.8 | 0.8 |
+| fault code_clip_1024 | logic | 0.6 |  |  |  |  | 0.6 |
+| kudova | sleep |  |  |  | 0.3 |  | 0.3 |
+| kudova | extraction and layout checks |  |  |  |  | 0.1 | 0.1 |
+| all | | | | | | | 473.3 |
 
-The whole converter costs about 4.4 CPU minutes per simulated microsecond on this machine with every core busy, and the
-`converter`, `sine` and `wakeup` benches take 44 % of the run. 485 CPU minutes on 8 cores are 61 minutes at best, so
-the aim of about 30 minutes is not met by the present benches on this machine, and `ci_wall_time` stays in
-`signoff/pending` after its second recorded attempt (61 min 33 s from commit 443bd8a, 63 min 29 s from 35c3fd2). The
-drawn comparator and array added 31 CPU minutes in their own configurations, and the model's block runs grew by a
-fifth with the group runs of the array and the extracted leaves. No row, corner, sample or fault was dropped to
-save time. Two cuts that changed what a bench measures were tried earlier and not taken (design notes, section 1.15).
+The whole converter costs about 4 CPU minutes per simulated microsecond on this machine with every core busy, and the
+`converter`, `sine` and `wakeup` benches take 47 % of the run. 90 % of a whole-converter transient is the evaluation of
+its 873 transistors of the PSP model, so the matrix solver can win no more than 5 %, and a 1 ns step in place of
+0.5 ns saved 7 % of a converter run at tt. The rows of the locked limits alone took about 350 CPU minutes in this run,
+and 30 minutes on 8 cores are 240. The aim of about 30 minutes is therefore out of reach on this machine, and
+`ci_wall_time` stands in `signoff/pending` as out of reach after three recorded attempts (61 min 33 s from commit
+443bd8a, 63 min 29 s from 35c3fd2 and 62 min 15 s from 79ad3dd), whose records are `signoff/recorded/ci_wall_time_*.txt`.
+No row, corner, sample or fault was dropped to save time. Two cuts that changed what a bench measures, and a longer step
+that saved too little, were tried and not taken (design notes, section 1.15).
 
 ## 6 Files
 
