@@ -612,8 +612,9 @@ causes.
   comparators' output latches stall the operating point. The amplifier
   circuit that both benches include now gives each parked latch one of its
   two states, and the model refuses an amplifier or nulling block run whose
-  operating point came from the transient fallback, since its 1 uF and
-  1 Mohm couplings cannot settle in it. ``signoff sim signoff/kudova.toml
+  operating point came from the transient fallback, since the held
+  amplifier's 10 Mohm DC paths, and the 1 uF couplings of the broken
+  nulling loop, cannot settle in it. ``signoff sim signoff/kudova.toml
   model --corner ss_cold`` then read a gm ratio of 0.0635, an amplifier
   noise of 201 uV and an SNDR of 58.60 dB, and ``loop`` at ss_cold an A0 of
   81.2 dB with margins of 108.4, 57.0 and 56.5 degrees, with no fallback in

@@ -307,9 +307,10 @@ def measure(header, netlist, folder, temperature, noise=True):
 
 
 def converged(logs, names):
-    """The runs whose nulling loop is broken through 1 uF and 1 Mohm need an
-    operating point of their own: a transient from the rails leaves those
-    couplings where they started, the nulling gates at 0 V."""
+    """The runs of the held amplifier need an operating point of their own:
+    a transient from the rails cannot settle its 10 Mohm DC paths, nor the
+    1 uF couplings where the nulling loop is broken, and at ss_cold it left
+    the nulling gates at 0 V."""
     stalled = [name for name in names if FALLBACK in logs[name]]
     if stalled:
         raise MeasureError(f"the operating point of {', '.join(stalled)} did not converge")
