@@ -623,8 +623,9 @@ causes.
   from them read the first-stage plate 0.01 % apart, so that block is left
   as it is. The clean-clone ``.ci/run`` of 79ad3dd read the same figures at
   ss_cold as these single runs, an SNDR of 58.596 dB and A0 of 81.23 dB,
-  and the ``plates`` block at ff_hot was the only run of the four
-  configurations whose operating point took the fallback.
+  and the ``plates`` block at ff_hot, in the ``model`` and ``converter``
+  benches and in the rerun of the fault ``s1_unit_on_bot2``, was the only
+  block whose operating point took the fallback.
 
 **The comparator noise deck named the input device**, ``@n.xn1.xm1...[gm]``,
 which an extracted comparator does not keep, since sign-off renumbers its
