@@ -56,7 +56,7 @@ reference.
      - 32 MHz, 45 to 55 % duty cycle
    * - PD
      - in
-     - high for sleep, asynchronous
+     - high for sleep, asynchronous, and high while the supplies rise
    * - CODE[9:0], VALID
      - out
      - VDDD levels, 20 fF load each, change on a CLK rising edge
@@ -128,6 +128,10 @@ from IBIAS, and the common-mode feedback is refreshed in every period of the
 amplifier's reset. The first two codes after a wake are dropped, so that the
 first valid code has had 16 refreshes, and VALID rises first about 1.31 us
 after PD falls. From then on every code is within 3 LSB of its settled value.
+
+**Power-up.** The logic has no reset other than PD, so PD must be high while
+VDDA and VDDD rise. A power-up with PD low can give wrong codes with VALID
+high.
 
 5 Results
 =========
@@ -286,8 +290,7 @@ nothing there, so its power is taken from the flow: 0.239 mW for the routed
 logic at the typical Liberty corner (1.20 V, 25 C) with the activity of a
 gate-level simulation of ten frames. The macro draws about 0.53 mW in all at
 tt. In PD the ``sleep`` bench reads 1.37 uA from VDDD beside the 0.72 uA from
-VDDA at ff_hot. The model's SNDR at ss_cold lacks the held nulling noise in
-this run and is too high (section 7). The sine record's SNDR holds quantization, settling and
+VDDA at ff_hot. The sine record's SNDR holds quantization, settling and
 distortion but no device noise, because ngspice's devices are silent in a
 transient. The model's figures hold the noise estimates of section 7.
 

@@ -143,7 +143,7 @@ The macro's pins are listed below.
 | VREFP, VREFN, VCM | in | 0.85, 0.35 and 0.60 V |
 | IBIAS | in | 10 µA sunk to VSS |
 | CLK | in | 32 MHz, 45–55 % duty |
-| PD | in | high = sleep, asynchronous |
+| PD | in | high for sleep, asynchronous, and high while the supplies rise |
 | CODE[9:0], VALID | out | VDDD levels, change on a CLK rising edge |
 | VDDA, VDDD, VSS | supply | 1.08–1.32 V |
 
