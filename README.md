@@ -75,8 +75,10 @@ The project's own rows are listed below with their figures.
 | Bootstrap terminal voltage margin to VDDA (mV) | ≥ 0 | −2.21 | −2.38 | −2.09 | −1.80 | schematic, `stress`, out of reach |
 
 Every figure comes from `signoff run` of the four configurations in `signoff/` in the clean-clone `.ci/run` of commit
-79ad3dd that section 5 gives. `signoff/kudova_ra.toml`, `signoff/kudova_cmp.toml` and `signoff/kudova_s1.toml` each
-list one drawn leaf alone, take the other leaves of their benches from `build/leaves.spice`, and end SIGNOFF PASS.
+79ad3dd. Section 5 gives the time of a later clean-clone run, of 488aca2, whose changes since 79ad3dd are documents,
+curves, records, the open-items list, a docstring and a locked limits file that no configuration includes.
+`signoff/kudova_ra.toml`, `signoff/kudova_cmp.toml` and `signoff/kudova_s1.toml` each list one drawn leaf alone, take
+the other leaves of their benches from `build/leaves.spice`, and end SIGNOFF PASS.
 `signoff/kudova.toml` ends SIGNOFF OPEN, with the bootstrap stress row as its only open row. That row is out of reach
 after three recorded attempts and carries their records (`signoff/recorded/bootstrap_stress_*.txt`), and it stands in
 `signoff/pending` with its best figures. The same runs read a residue amplifier A0 of 82.0, 81.2, 75.7 and 76.1 dB at
@@ -162,50 +164,52 @@ sampled frame. The `converter` bench therefore runs its eight inputs in one segm
 of 1.5 µs among their block simulations. `.ci/run` runs the four configurations side by side, the whole converter's
 with 12 cores' worth of runs (`signoff run -j 12`), so that its three planted faults rerun their four corners at once.
 
-`.ci/run` from a clean clone of commit 79ad3dd, with an empty HOME, took 62 min 15 s on 8 cores and passed, against the
-aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 55 minutes and its planted faults 6 minutes, and
-the three drawn-leaf configurations ended within the first 19 minutes. The table gives the CPU minutes of each bench
+`.ci/run` from a clean clone of commit 488aca2, with an empty HOME, took 49 min 46 s on 8 cores and passed, against the
+aim of about 30 minutes. The spec check of `signoff/kudova.toml` took 43 minutes and its planted faults 5 minutes, and
+the three drawn-leaf configurations ended within the first 16 minutes. The table gives the CPU minutes of each bench
 at each corner in that run, read from /proc once a second by `.ci/cpu_times.py`, which `.ci/run` starts beside the
 sign-off and which misses processes shorter than a second.
 
 | Configuration | Bench | tt | ss_cold | ss_hot | ff_hot | Other | Sum |
 |---|---|---|---|---|---|---|---|
-| kudova | converter | 24.1 | 24.3 | 22.8 | 25.3 |  | 96.4 |
-| kudova | sine | 73.8 |  |  |  |  | 73.8 |
-| kudova | wakeup | 13.1 | 13.2 | 12.4 | 12.2 |  | 51.0 |
-| kudova | amp_offset | 40.9 (30 runs) |  |  |  |  | 40.9 |
-| kudova | model | 8.9 | 9.0 | 8.2 | 11.4 |  | 37.5 |
-| fault s1_unit_on_bot2 | model | 7.3 | 7.5 | 6.5 | 9.3 |  | 30.5 |
-| kudova | residue | 4.1 | 4.0 | 3.7 | 3.9 |  | 15.8 |
-| kudova_ra | residue | 4.3 | 3.9 | 3.7 | 3.8 |  | 15.6 |
-| kudova_cmp | offset | 15.4 (30 runs) |  |  |  |  | 15.4 |
-| fault nulling_crossed | residue | 4.0 | 3.7 | 3.5 | 3.7 |  | 14.9 |
-| kudova | offset | 14.4 (30 runs) |  |  |  |  | 14.4 |
-| kudova_s1 | residue | 3.6 | 3.5 | 3.4 | 3.4 |  | 13.8 |
-| kudova | offset2 | 11.6 (30 runs) |  |  |  |  | 11.6 |
-| kudova | flow | 9.0 |  |  |  |  | 9.0 |
-| kudova | range2 | 2.3 | 2.3 | 2.0 | 2.2 |  | 8.8 |
-| kudova | stress | 2.0 | 2.1 | 1.9 | 1.8 |  | 7.7 |
-| kudova | comparator_noise | 1.7 | 1.7 | 1.6 | 1.7 |  | 6.6 |
-| kudova | loop | 1.3 | 1.6 | 1.2 | 1.0 |  | 5.1 |
-| kudova_ra | extraction and layout checks |  |  |  |  | 0.9 | 0.9 |
-| kudova_cmp | extraction and layout checks |  |  |  |  | 0.8 | 0.8 |
-| kudova | logic | 0.8 |  |  |  |  | 0.8 |
-| kudova_s1 | extraction and layout checks |  |  |  |  | 0.8 | 0.8 |
-| fault code_clip_1024 | logic | 0.6 |  |  |  |  | 0.6 |
-| kudova | sleep |  |  |  | 0.3 |  | 0.3 |
+| kudova | converter | 19.1 | 19.2 | 18.0 | 20.1 |  | 76.3 |
+| kudova | sine | 59.3 |  |  |  |  | 59.3 |
+| kudova | wakeup | 9.8 | 9.9 | 9.3 | 9.7 |  | 38.6 |
+| kudova | amp_offset | 35.7 (30 runs) |  |  |  |  | 35.7 |
+| fault s1_unit_on_bot2 | model | 6.4 | 6.5 | 5.9 | 8.2 |  | 27.0 |
+| kudova | model | 5.9 | 6.0 | 5.4 | 7.5 |  | 24.9 |
+| kudova | residue | 3.4 | 3.3 | 3.1 | 3.2 |  | 13.0 |
+| kudova_ra | residue | 3.4 | 3.2 | 3.1 | 3.1 |  | 12.8 |
+| fault nulling_crossed | residue | 3.3 | 3.1 | 3.0 | 3.1 |  | 12.6 |
+| kudova_cmp | offset | 11.9 (30 runs) |  |  |  |  | 11.9 |
+| kudova_s1 | residue | 3.0 | 2.9 | 2.8 | 2.8 |  | 11.5 |
+| kudova | offset | 11.4 (30 runs) |  |  |  |  | 11.4 |
+| kudova | offset2 | 10.9 (30 runs) |  |  |  |  | 10.9 |
+| kudova | range2 | 1.9 | 1.9 | 1.7 | 1.9 |  | 7.3 |
+| kudova | flow | 7.2 |  |  |  |  | 7.2 |
+| kudova | stress | 1.6 | 1.7 | 1.6 | 1.3 |  | 6.2 |
+| kudova | comparator_noise | 1.4 | 1.4 | 1.3 | 1.4 |  | 5.4 |
+| kudova | loop | 0.9 | 1.0 | 0.7 | 0.7 |  | 3.3 |
+| kudova_ra | extraction and layout checks |  |  |  |  | 0.7 | 0.7 |
+| kudova_cmp | extraction and layout checks |  |  |  |  | 0.7 | 0.7 |
+| kudova_s1 | extraction and layout checks |  |  |  |  | 0.6 | 0.6 |
+| kudova | logic | 0.4 |  |  |  |  | 0.4 |
+| fault code_clip_1024 | logic | 0.4 |  |  |  |  | 0.4 |
+| kudova | sleep |  |  |  | 0.2 |  | 0.2 |
 | kudova | extraction and layout checks |  |  |  |  | 0.1 | 0.1 |
-| all | | | | | | | 473.3 |
+| all | | | | | | | 378.6 |
 
-The whole converter costs about 4 CPU minutes per simulated microsecond on this machine with every core busy, and the
-`converter`, `sine` and `wakeup` benches take 47 % of the run. 90 % of a whole-converter transient is the evaluation of
-its 873 transistors of the PSP model, so the matrix solver can win no more than 5 %, and a 1 ns step in place of
-0.5 ns saved 7 % of a converter run at tt. The rows of the locked limits alone took about 350 CPU minutes in this run,
+The sum, 378.6 CPU minutes, is 19.8 times the `converter` bench at tt. The whole converter costs about 4 CPU minutes
+per simulated microsecond on this machine with every core busy, and the `converter`, `sine` and `wakeup` benches take
+46 % of the run. 90 % of a whole-converter transient is the evaluation of its 873 transistors of the PSP model, so the
+matrix solver can win no more than 5 %, and a 1 ns step in place of 0.5 ns saved 7 % of a converter run at tt
+(`signoff/recorded/ci_wall_time_3.txt`). The rows of the locked limits alone took about 270 CPU minutes in this run,
 and 30 minutes on 8 cores are 240. The aim of about 30 minutes is therefore out of reach on this machine, and
 `ci_wall_time` stands in `signoff/pending` as out of reach after three recorded attempts (61 min 33 s from commit
 443bd8a, 63 min 29 s from 35c3fd2 and 62 min 15 s from 79ad3dd), whose records are `signoff/recorded/ci_wall_time_*.txt`.
-No row, corner, sample or fault was dropped to save time. Two cuts that changed what a bench measures, and a longer step
-that saved too little, were tried and not taken (design notes, section 1.15).
+The run of 488aca2 changed no circuit, bench or row from 79ad3dd, and its benches took less CPU time. No row, corner,
+sample or fault was dropped to save time. Two cuts that changed what a bench measures, and a longer step that saved
+too little, were tried and not taken (design notes, section 1.15).
 
 ## 6 Files
 
